@@ -1,0 +1,27 @@
+"""Test-mode counts from the testmode bench"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from natdsm import bench, measure  # noqa: E402
+
+
+def main():
+    supply, _ = bench.conditions()
+    time, clock, bit, enable, negative = bench.read(
+        "testmode.txt", ["time", "v(clk)", "v(bit)", "v(test_en)", "v(test_neg)"])
+
+    # Find the two mode changes on the pins
+    enable_rise = measure.crossings(time, enable, supply / 2, rising=True)
+    negative_rise = measure.crossings(time, negative, supply / 2, rising=True)
+    if enable_rise.size != 1 or negative_rise.size != 1:
+        raise measure.MeasurementError("expected one rise of test_en and one of test_neg")
+
+    # Count as the test logic does
+    count_pos, count_neg = measure.test_counts(time, clock, bit, [enable_rise[0], negative_rise[0]], supply)
+    print(f"count_pos = {count_pos}")
+    print(f"count_neg = {count_neg}")
+
+
+if __name__ == "__main__":
+    main()

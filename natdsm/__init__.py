@@ -1,0 +1,1 @@
+"""natdsm measurement and loop code"""

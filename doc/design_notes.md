@@ -1,0 +1,47 @@
+# Design notes
+
+Each entry is a failure met while building the first transistor version, with its cause and the fix taken. Figures are schematic simulations at the corner named.
+
+## Integrators
+
+**Input pair out of saturation at fast_hot.** The pfet_01v8_lvt threshold falls to about 0.15 V at ff and 125 C, so the first-stage outputs rose above the pair's drain limit. The second stage now uses nfet_01v8_lvt in weak inversion, which holds the first-stage outputs low, and the pair moved to L = 4 µm (W = 40 µm), which also raised OTA1's DC gain at fast_hot from 60.0 to 65.3 dB.
+
+**OTA2 DC gain of 60.5 dB at fast_hot.** OTA2 is scaled by four but still drives the full 800 kΩ summer load. Its second stage was lengthened to L = 2 µm, giving 63.3 dB.
+
+**Input-referred noise of 46.9 µV.** The .noise estimate was dominated by the 1/f noise of the NMOS first-stage loads. They were made wide, given 0.15 V of source degeneration and a degenerated bias diode of their own. The .noise estimate is now 19.4 µV at 125 C.
+
+**OTA2 common mode 147 mV off VREF.** The quarter-width bias branch had narrower fingers than the device it mirrors, which carried 26% too much current. Whole fingers are kept in every scaled mirror.
+
+**Swing of 0.448 V at fast_hot and 1.62 V.** The PMOS current sources ran at too low a gm/ID to leave room at the top. They were widened to gm/ID 10.5, giving 0.480 V per side.
+
+**Noise bench servo injected noise.** A unity-gain servo from x2 to the input pins fed x2's noise back to the input. Its gain is now 1e-3, which still holds the operating point within 16 mV.
+
+**Loop-gain benches disturbed the operating point.** Bench resistors across C2 or from the outputs to the virtual grounds loaded the summer or moved OTA2's input common mode to 0.81 V. The benches now hold DC with ideal differential-mode transconductors only.
+
+**Bad points in a DC sweep of the swing.** Some sweep points settled off the curve after gmin stepping. The swing is now found by bisection, with a fresh operating point and a 1 Hz AC run at each step.
+
+## Comparator and DAC
+
+**Regeneration time constant of 93 ps at slow_cold.** A pfet_01v8 cross pair barely conducts near mid-rail at 1.62 V and -40 C. LVT PMOS and twice the tail current brought it to 52 ps (60 ps after the input pair was enlarged).
+
+**Comparator offset sigma of 12.9 mV.** Doubling the input pair (6.56/0.15, nf = 4) gave about 9 mV. Enlarging the cross-coupled NMOS did nothing. The loop divides this offset by the integrators' gain, so it does not reach the input offset row.
+
+**Wrong decisions counted in the bench.** In ngspice `let` and `if` lines, `>` and `<` redirect to files, so comparisons went silently wrong. The benches use `gt` and `lt`. In `compose`, negative values must be in parentheses.
+
+**Regeneration slope wrong at the default tolerance.** reltol of 1e-3 is coarser than a 0.1 mV overdrive on a 0.9 V node, so the slope came out at 5 ps. The comparator and DAC benches use reltol = 1e-6.
+
+## Test string and bias
+
+**Tap source resistance of 6.1 kΩ at ss, 1.62 V and 125 C.** The 10/0.3 tap switches were too narrow. At 15/0.3 the worst is 5.9 kΩ, which costs 0.5 count of the 160. Normal-mode leakage at fast_hot rose from 0.47 to 0.70 nA.
+
+**Bench current sink ran to -100 V.** An ideal 10 µA sink on ibias forced the pin negative while the supply was still low. The benches ramp the sink with the supply.
+
+## Whole modulator
+
+**Post scripts found no vector names.** ngspice's wrdata writes no header and repeats the time column unless `wr_vecnames` and `wr_singlescale` are set. Every deck sets both.
+
+**Bits undecided during the supply ramp.** The bit is sampled against the final supply, so samples taken while the supply rises read as neither 0 nor 1, and the measurement correctly refused them. The benches now sample only after the supply is up, or only inside their count windows.
+
+**Transient cost of 0.31 s a clock.** With a 5 ns maximum step the whole modulator took 110 time points a clock at 2.8 ms each. A 20 ns maximum step halves the points (0.2 s a clock); the integrator waveforms are smooth ramps, and the comparator's edges still set their own steps. KLU was no faster.
+
+**Transistor SQNDR of 63.6 dB against the 76 dB row.** The four 1 kHz records showed a flat floor of about -84 dB a bin across the band instead of shaped noise. A 1024-clock record at 5 kHz (tt) traced it to the simulator: the in-band floor was -60.7 dB a bin at the default tolerances, -81.5 dB with trtol = 2, -83.4 dB with trtol = 1 and -84.0 dB with reltol = 1e-5, against -80.8 dB for the ideal loop, at 1.4, 1.8 and 3.8 times the CPU time. A 2 ns maximum step (-81.3 dB) cost 2.6 times, and Gear integration made it worse. The sine bench uses trtol = 2; the other benches keep the default, because their figures are averages that the floor does not move.
