@@ -17,11 +17,9 @@ $(GMID): design/gmid_sweep.py
 sizes: $(GMID)
 	@for script in $(SIZERS); do echo "== $$script"; $(PYTHON) $$script || exit 1; done
 
-# Ideal-loop sweep that sets a1/a2, clipped at OTA1's swing from loop1 at slow_cold
-CLIP ?= 0.526
-CLIP_SOURCE ?= loop1 bench, slow_cold, schematic: swing_neg_v
+# Ideal-loop sweep that sets a1/a2, clipped at OTA1's swing (CLIP in natdsm/loop.py)
 loop-sweep:
-	$(PYTHON) design/loop_sweep.py --clip $(CLIP) --source "$(CLIP_SOURCE)"
+	$(PYTHON) design/loop_sweep.py
 
 # Measurement, model and sizing tests
 test: $(GMID)

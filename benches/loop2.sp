@@ -63,6 +63,8 @@ Ccmpn sumn 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save x1p x1n x2p x2n y2p y2n xdut.vgp xdut.vgn vprp#branch vprn#branch vdd2#branch vref
 
 * check the copies against the cell
@@ -155,20 +157,7 @@ let forward = (i(vprn) - i(vprp))/2
 let ti = (1 - forward)/forward
 let tv = {$voltageplot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let fd = -1
-let phased = -1000
-meas ac fd when tdb=0 fall=1 > /dev/null
-meas ac phased find tph when tdb=0 fall=1 > /dev/null
-if fd > 0 and phased > -999
-  let pm = 180 + phased
-  let crossover = fd/1e6
-  echo "pm_deg = $&pm"
-  echo "crossover_mhz = $&crossover"
-else
-  echo "loop2: no differential crossover found"
-end
+wrdata loop_dm.txt t
 
 * common-mode injection, voltage then current
 alter iprp acmag = 0
@@ -189,20 +178,7 @@ let forward = -(i(vprp) + i(vprn))/2
 let ti = (1 - forward)/forward
 let tv = {$voltageplot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let fc = -1
-let phasec = -1000
-meas ac fc when tdb=0 fall=1 > /dev/null
-meas ac phasec find tph when tdb=0 fall=1 > /dev/null
-if fc > 0 and phasec > -999
-  let cmpm = 180 + phasec
-  let crossover = fc/1e6
-  echo "cm_pm_deg = $&cmpm"
-  echo "cm_crossover_mhz = $&crossover"
-else
-  echo "loop2: no common-mode crossover found"
-end
+wrdata loop_cm.txt t
 
 * Gain and swing: with the bench transconductors across C2 removed, OTA2 runs open loop
 * at DC and its input is stepped by vstepp. Each point gets its own operating

@@ -35,17 +35,14 @@ def main():
     edges = measure.crossings(time, clock, supply / 2, rising=False)
     edges = edges[edges > start]
     bits = measure.bits_at(time, bit, edges, supply)
-    stuck = [i for i in range(bits.size - WINDOW + 1) if bits[i:i + WINDOW].min() == bits[i:i + WINDOW].max()]
-    if stuck and stuck[-1] + WINDOW >= bits.size:
-        raise measure.MeasurementError("the bit is stuck at the end of the record")
-    toggle_settle = max(edges[stuck[-1] + WINDOW] - start, 0.0) if stuck else 0.0
+    toggle_settle = max(edges[measure.toggling_from(bits, WINDOW)] - start, 0.0)
 
     # Compare the end state with VREF and x2's swing with the ideal loop at zero input
     cm_error = max(abs(value - vref) for _, value, _ in signals)
     x2_peak = np.max(np.abs(x2p - x2n)[time >= time[-1] - TAIL * period]) / 2
     clocks = int(round(time[-1] / period))
-    _, _, ideal_peak = loop.simulate(loop.sine(clocks, 0.0, 1, seed=1), 1.2e-6, 1.2e-6, 1.0, 0.0, 0.45,
-                                     peak_from=clocks - TAIL)
+    _, _, ideal_peak = loop.simulate(loop.sine(clocks, 0.0, 1, seed=1), loop.TAU, loop.TAU, loop.RATIO, 0.0,
+                                     loop.CLIP, peak_from=clocks - TAIL)
     print(f"settle_us = {max(cm_settle, toggle_settle) * 1e6:.3f}")
     print(f"cm_error_mv = {cm_error * 1e3:.2f}")
     print(f"x2_swing_ratio = {x2_peak / float(ideal_peak[0]):.3f}")

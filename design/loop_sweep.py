@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from natdsm import loop, measure  # noqa: E402
 
-TAU = 1.2e-6
+TAU = loop.TAU
 TAU_FACTORS = [0.73, 0.8, 0.9, 1.0, 1.1, 1.24]
 DELAYS = [0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3]
 RATIOS = [0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2]
@@ -20,8 +20,8 @@ BAND_BIN = 32
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--clip", type=float, required=True, help="OTA output swing, V per side")
-    parser.add_argument("--source", required=True, help="the run that measured the swing")
+    parser.add_argument("--clip", type=float, default=loop.CLIP, help="OTA output swing, V per side")
+    parser.add_argument("--source", default=loop.CLIP_SOURCE, help="the run that measured the swing")
     parser.add_argument("--out", default="doc/loop_sweep.md")
     args = parser.parse_args()
 

@@ -4,6 +4,12 @@ import numpy as np
 PERIOD = 1 / 2.56e6
 FULL_SCALE = 0.9
 
+# Design values: both time constants, a1/a2 from the loop sweep, OTA1's swing per side
+TAU = 1.2e-6
+RATIO = 0.85
+CLIP = 0.526
+CLIP_SOURCE = "loop1 bench, slow_cold, schematic: swing_neg_v"
+
 
 def sine(clocks, amplitude, cycles, seed=1, dither=10e-6, phase=0.0):
     """Coherent differential input, one value a clock, with a small seeded dither"""

@@ -185,14 +185,17 @@ def bits_at(time, voltage, instants, supply):
     return (levels >= 0.5).astype(int)
 
 
-def sample_bits(time, voltage, first, period, count, supply):
-    """Logic levels of a waveform at first + k·period, k < count"""
-    return bits_at(time, voltage, first + period * np.arange(count), supply)
-
-
-def toggles(bits):
-    """Number of changes in a bitstream"""
-    return int(np.count_nonzero(np.diff(_bits(bits))))
+def toggling_from(bits, window=8):
+    """First index from which every window of bits holds both levels; fails if the end is stuck"""
+    array = _bits(bits)
+    if array.size < window:
+        raise MeasurementError(f"{array.size} bits are fewer than one window of {window}")
+    stuck = [i for i in range(array.size - window + 1) if array[i:i + window].min() == array[i:i + window].max()]
+    if not stuck:
+        return 0
+    if stuck[-1] + window >= array.size:
+        raise MeasurementError("the bit is stuck at the end of the record")
+    return stuck[-1] + window
 
 
 def crossings(time, values, level, rising):

@@ -22,7 +22,17 @@ def read(path, names):
         raise MeasurementError(f"{path} holds a value that is not a number") from error
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    # A complex vector is written as two columns under one name, real then imaginary
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index].lower()
+        if index + 1 < len(header) and header[index + 1].lower() == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")

@@ -193,29 +193,36 @@ def test_average_power_rejects_sign_and_short():
 
 # Bit sampling
 
-def test_sample_bits_on_falling_edge():
+def test_bits_at_falling_edge():
     period = 1 / 2.56e6
     pattern = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0])
     t = np.linspace(0, len(pattern) * period, 20001)
     # The bit changes 15 ns after each rising edge at k·period
     index = np.clip(np.floor((t - 15e-9) / period).astype(int), 0, len(pattern) - 1)
     voltage = 1.8 * pattern[index]
-    assert list(measure.sample_bits(t, voltage, period / 2, period, len(pattern), 1.8)) == list(pattern)
-    early = measure.sample_bits(t, voltage, period + 1e-9, period, len(pattern) - 1, 1.8)
+    falling = period / 2 + period * np.arange(len(pattern))
+    assert list(measure.bits_at(t, voltage, falling, 1.8)) == list(pattern)
+    early = measure.bits_at(t, voltage, period + 1e-9 + period * np.arange(len(pattern) - 1), 1.8)
     assert list(early) != list(pattern[1:])
 
 
-def test_sample_bits_rejects_undecided():
+def test_bits_at_rejects_undecided():
     t = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasurementError):
-        measure.sample_bits(t, 0.9 * np.ones(1001), 0.1e-6, 0.2e-6, 4, 1.8)
+        measure.bits_at(t, 0.9 * np.ones(1001), [0.1e-6, 0.3e-6], 1.8)
     with pytest.raises(MeasurementError):
-        measure.sample_bits(t, np.zeros(1001), 0.1e-6, 0.5e-6, 4, 1.8)
+        measure.bits_at(t, np.zeros(1001), [0.1e-6, 1.6e-6], 1.8)
 
 
-def test_toggles():
-    assert measure.toggles([0, 1, 1, 0, 1]) == 3
-    assert measure.toggles([1, 1, 1]) == 0
+def test_toggling_from():
+    bits = [1] * 20 + [0, 1] * 10
+    assert measure.toggling_from(bits, 8) == 20
+    assert measure.toggling_from([0, 1] * 10, 8) == 0
+    assert measure.toggling_from([1] * 12 + [0, 1, 1, 0] * 5, 4) == 12
+    with pytest.raises(MeasurementError):
+        measure.toggling_from([0, 1] * 10 + [1] * 8, 8)
+    with pytest.raises(MeasurementError):
+        measure.toggling_from([0, 1, 0], 8)
 
 
 # wrdata reader
@@ -277,3 +284,9 @@ def test_sqndr_signal_in_bin_two():
     record = amplitude * np.sin(2 * np.pi * 2 * np.arange(n) / n + 0.3) + sigma * rng.standard_normal(n)
     expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * 2 * (band - 3) / n))
     assert measure.sqndr_db_levels([record], 2, band) == pytest.approx(expected, abs=1.5)
+
+
+def test_wave_reads_complex_vector():
+    frequency, ratio = wave.read("tests/cases/wrdata_complex.txt", ["frequency", "t"])
+    assert list(frequency) == [1.0, 10.0, 100.0]
+    assert list(ratio) == [100 - 1j, 10 - 5j, 0.1 - 0.5j]
