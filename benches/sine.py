@@ -16,8 +16,9 @@ PHASES = [0.0, 90.0, 180.0, 270.0]
 SIGNAL_BIN = 2
 BAND_BIN = 20
 
-# Set trtol = 2 because the default of 7 leaves a white integration-error floor that hides
-# the shaped quantization noise; at 2 the floor falls to the ideal loop's level.
+# Set trtol = 1 because at the default of 7 the time step outgrows the comparator's regeneration,
+# which then sits undecided for a whole phase, and integration errors leave a white floor near the
+# shaped quantization noise.
 DECK = """natdsm 1 kHz record at {phase} degrees
 .include {header}
 .include {netlist}
@@ -42,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit)
-option trtol=2
+option trtol=1
 tran 1n {stop} 0 20n
 wrdata {out} v(clk) v(bit)
 .endc

@@ -25,6 +25,19 @@ def junctions(width, fingers):
     return drains * area, sources * area, drains * perimeter, sources * perimeter
 
 
+def print_table(devices):
+    """Print the device table (name, W, L, nf, reason) and the junctions of its MOS sizes"""
+    print()
+    print(f"{'name':10s} {'W':>7s} {'L':>7s} {'nf':>3s}  reason")
+    for name, width_um, length, fingers, reason in devices:
+        print(f"{name:10s} {width_um:7.2f} {length:7.2f} {fingers:3d}  {reason}")
+    print()
+    print("junctions (ad as pd ps) by W and nf")
+    for width_um, fingers in sorted({(d[1], d[3]) for d in devices if d[0].startswith("XM")}):
+        ad, source_area, pd, ps = junctions(width_um, fingers)
+        print(f"  W {width_um:.2f} nf {fingers}: ad={ad:.4g} as={source_area:.4g} pd={pd:.4g} ps={ps:.4g}")
+
+
 def width(device, length, gm_id, current, vds=0.5, vsb=0.0, corner="tt"):
     """Width in um that carries current at gm_id"""
     current_density = float(table(device, corner).lookup("ID_W", GM_ID=gm_id, L=length, VDS=vds, VSB=vsb))

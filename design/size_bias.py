@@ -65,15 +65,7 @@ def main():
                   f"output conductance error {100 * error:+.1f} %")
 
     # print the device table
-    print()
-    print(f"{'name':10s} {'W':>7s} {'L':>7s} {'nf':>3s}  reason")
-    for name, width, length, fingers, reason in devices:
-        print(f"{name:10s} {width:7.2f} {length:7.2f} {fingers:3d}  {reason}")
-    print()
-    print("junctions (ad as pd ps) by W and nf")
-    for width, fingers in sorted({(d[1], d[3]) for d in devices}):
-        ad, source_area, pd, ps = gmid.junctions(width, fingers)
-        print(f"  W {width:.2f} nf {fingers}: ad={ad:.4g} as={source_area:.4g} pd={pd:.4g} ps={ps:.4g}")
+    gmid.print_table(devices)
 
 
 if __name__ == "__main__":

@@ -102,15 +102,7 @@ def main():
         devices.append((name, LOGIC_PMOS[0], LOGIC_PMOS[1], 1, reason + ", minimum"))
 
     # print the device table
-    print()
-    print(f"{'name':10s} {'W':>7s} {'L':>7s} {'nf':>3s}  reason")
-    for name, width, length, fingers, reason in devices:
-        print(f"{name:10s} {width:7.2f} {length:7.2f} {fingers:3d}  {reason}")
-    print()
-    print("junctions (ad as pd ps) by W and nf")
-    for width, fingers in sorted({(d[1], d[3]) for d in devices if d[0].startswith("XM")}):
-        ad, source_area, pd, ps = gmid.junctions(width, fingers)
-        print(f"  W {width:.2f} nf {fingers}: ad={ad:.4g} as={source_area:.4g} pd={pd:.4g} ps={ps:.4g}")
+    gmid.print_table(devices)
 
 
 if __name__ == "__main__":

@@ -44,4 +44,8 @@ Each entry is a failure met while building the first transistor version, with it
 
 **Transient cost of 0.31 s a clock.** With a 5 ns maximum step the whole modulator took 110 time points a clock at 2.8 ms each. A 20 ns maximum step halves the points (0.2 s a clock); the integrator waveforms are smooth ramps, and the comparator's edges still set their own steps. KLU was no faster.
 
-**Transistor SQNDR of 63.6 dB against the 76 dB row.** The four 1 kHz records showed a flat floor of about -84 dB a bin across the band instead of shaped noise. A 1024-clock record at 5 kHz (tt) traced it to the simulator: the in-band floor was -60.7 dB a bin at the default tolerances, -81.5 dB with trtol = 2, -83.4 dB with trtol = 1 and -84.0 dB with reltol = 1e-5, against -80.8 dB for the ideal loop, at 1.4, 1.8 and 3.8 times the CPU time. A 2 ns maximum step (-81.3 dB) cost 2.6 times, and Gear integration made it worse. The sine bench uses trtol = 2; the other benches keep the default, because their figures are averages that the floor does not move.
+**Transistor SQNDR of 63.6 dB against the 76 dB row.** The four 1 kHz records at tt, at ngspice's default tolerances, showed a flat in-band floor of about -84 dB a bin instead of shaped noise. Both causes found were in the simulator's time-step control, not in the circuit.
+- Truncation error. In a 1024-clock record at 5 kHz (tt), the in-band floor was -60.7 dB a bin at the default trtol of 7, -81.5 dB at trtol = 2 and -83.4 dB at trtol = 1, against -80.8 dB for the ideal loop.
+- Late decisions. At trtol = 2 the whole sine bench gave 53.0 dB at tt and 62.7 dB at slow_cold. In the tt record at 90 degrees, the time step grew far beyond the comparator's 50 ps regeneration time constant while the StrongARM was nearly balanced; the trapezoidal rule then held the latch at its metastable point, with its outputs at 0.90 and 0.86 V for the whole evaluation phase, and the bit changed at the falling edge, 196 ns late.
+
+The sine bench sets trtol = 1. It then gave 81.0 dB at tt and 78.0 dB at slow_cold, with the four records run side by side on eight busy cores for 34 minutes each. Rejected on the way: chgtol = 1e-16 (bit glitches at clock edges), bypass = 1 (bit edges ahead of the clock), Gear integration (a higher floor) and a 2 ns maximum step (2.6 times the CPU time for -81.3 dB). The other benches keep the default, because their figures are averages over many decisions.
