@@ -5,14 +5,16 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from natdsm import bench, measure  # noqa: E402
 
-LENGTH = 96
+# Filter with a sinc² of length 64: on the ideal loop its error is 0.33 mV rms and 0.76 mV at
+# worst, a tenth of the mismatch sigma, and the record starts 52 clocks after power-up
+LENGTH = 64
 
 
 def main():
     supply, vref = bench.conditions()
     time, clock, bit = bench.read("offset.txt", ["time", "v(clk)", "v(bit)"])
 
-    # Take the last 2·96 - 1 bits at falling edges and filter them
+    # Take the last 2·64 - 1 bits at falling edges and filter them
     edges = measure.crossings(time, clock, supply / 2, rising=False)[-(2 * LENGTH - 1):]
     bits = measure.bits_at(time, bit, edges, supply)
     print(f"offset_mv = {measure.offset_mv(bits, LENGTH, full_scale=vref):.3f}")

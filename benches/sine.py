@@ -10,15 +10,17 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from natdsm import loop, measure, wave  # noqa: E402
 
 ROOT = os.getcwd()
-START_CLOCK = 90
+START_CLOCK = 40
 CLOCKS = 5120
 PHASES = [0.0, 90.0, 180.0, 270.0]
 SIGNAL_BIN = 2
 BAND_BIN = 20
+LATE_NS = 20.0
 
-# Set trtol = 1 because at the default of 7 the time step outgrows the comparator's regeneration,
-# which then sits undecided for a whole phase, and integration errors leave a white floor near the
-# shaped quantization noise.
+# Set trtol = 2 because at the default of 7 integration errors leave a white floor near the
+# shaped quantization noise. The breakpoint sources cut the time step at eight instants 1 to 5.4 ns
+# after each rising clock edge; without them the step outgrows the comparator's 50 ps regeneration,
+# and the trapezoidal rule can hold the latch undecided for a whole phase.
 DECK = """natdsm 1 kHz record at {phase} degrees
 .include {header}
 .include {netlist}
@@ -38,12 +40,18 @@ Cpinp inp 0 2p
 Cpinn inn 0 2p
 Cbit bit 0 50f
 
+* Time-step breakpoints, no load on the circuit
+Vbreaka breaka 0 pulse(0 1 {{period/2+1.0n}} 0.3n 0.5n 0.4n {{period}})
+Rbreaka breaka 0 1meg
+Vbreakb breakb 0 pulse(0 1 {{period/2+2.8n}} 0.6n 1.2n 0.8n {{period}})
+Rbreakb breakb 0 1meg
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit)
-option trtol=1
+option trtol=2
 tran 1n {stop} 0 20n
 wrdata {out} v(clk) v(bit)
 .endc
@@ -68,8 +76,13 @@ def run(index, folder, supply):
     edges = edges[edges > START_CLOCK * loop.PERIOD][:CLOCKS]
     if edges.size != CLOCKS:
         raise measure.MeasurementError(f"record {index} holds {edges.size} of {CLOCKS} clocks")
-    print(f"sine: record {index} at {PHASES[index]:.0f} degrees done", flush=True)
-    return measure.bits_at(time, bit, edges, supply)
+
+    # Refuse a record in which the simulator held a decision
+    late = measure.decision_delays(time, clock, bit, supply, start=edges[0]).max() * 1e9
+    print(f"sine: record {index} at {PHASES[index]:.0f} degrees done, latest decision {late:.2f} ns", flush=True)
+    if late > LATE_NS:
+        raise measure.MeasurementError(f"record {index} holds a decision {late:.1f} ns after the clock")
+    return measure.bits_at(time, bit, edges, supply), late
 
 
 def main():
@@ -78,7 +91,9 @@ def main():
 
     # Run the four records at once, one ngspice thread each
     with ThreadPoolExecutor(max_workers=len(PHASES)) as pool:
-        records = list(pool.map(lambda index: run(index, folder, supply), range(len(PHASES))))
+        results = list(pool.map(lambda index: run(index, folder, supply), range(len(PHASES))))
+    records = [bits for bits, _ in results]
+    print(f"decision_max_ns = {max(late for _, late in results):.3f}")
     np.savetxt(os.path.join(folder, "bits.txt"), np.array(records).T, fmt="%d")
     print(f"sqndr_db = {measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=records):.2f}")
 

@@ -212,6 +212,17 @@ def crossings(time, values, level, rising):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def decision_delays(time, clock, bit, supply, start=0.0):
+    """Delay of each bit edge after start from the last rising clock edge before it"""
+    rises = crossings(time, clock, supply / 2, rising=True)
+    edges = np.sort(np.concatenate([crossings(time, bit, supply / 2, rising=True),
+                                    crossings(time, bit, supply / 2, rising=False)]))
+    edges = edges[edges > start]
+    if rises.size == 0 or edges.size == 0 or edges[0] <= rises[0]:
+        raise MeasurementError("no bit edge follows a rising clock edge")
+    return edges - rises[np.searchsorted(rises, edges) - 1]
+
+
 def window_start(edges, event, sync=2, wait=32):
     """Index of the first counted edge: the first edge after event, plus the synchroniser and the wait"""
     edges = np.asarray(edges, dtype=float)

@@ -255,6 +255,28 @@ def test_crossings_both_directions():
     assert rising == pytest.approx([1e-6, 2e-6, 3e-6], abs=2e-9)
 
 
+def test_decision_delays_from_rising_clock():
+    t = np.linspace(0, 4e-6, 40001)
+    clock = np.where((t % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    # Let the bit change 2 ns after the rising edges at 0.5 and 2.5 us, and 30 ns after 1.5 us
+    bit = np.where(t < 0.502e-6, 0.0, np.where(t < 1.53e-6, 1.8, np.where(t < 2.502e-6, 0.0, 1.8)))
+    delays = measure.decision_delays(t, clock, bit, 1.8)
+    assert delays == pytest.approx([2e-9, 30e-9, 2e-9], abs=0.2e-9)
+    assert measure.decision_delays(t, clock, bit, 1.8, start=1e-6) == pytest.approx([30e-9, 2e-9], abs=0.2e-9)
+    # Swap the clock's edges: the delays are then half a period longer
+    swapped = measure.decision_delays(t, 1.8 - clock, bit, 1.8, start=0.9e-6)
+    assert swapped == pytest.approx([530e-9, 502e-9], abs=0.2e-9)
+
+
+def test_decision_delays_rejects_missing_edges():
+    t = np.linspace(0, 4e-6, 40001)
+    clock = np.where((t % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.decision_delays(t, clock, np.zeros(t.size), 1.8)
+    with pytest.raises(MeasurementError):
+        measure.decision_delays(t, np.zeros(t.size), clock, 1.8)
+
+
 def test_window_start_counts_sync_and_wait():
     edges = np.arange(100) * 1e-6 + 0.5e-6
     assert measure.window_start(edges, 10.2e-6) == 10 + 34
