@@ -5,8 +5,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from natdsm import bench, measure  # noqa: E402
 
-# Filter with a sinc² of length 64: on the ideal loop its error is 0.33 mV rms and 0.76 mV at
-# worst, a tenth of the mismatch sigma, and the record starts 52 clocks after power-up
+# Filter with a sinc² of length 64: on the ideal loop its error is 0.34 mV rms and 0.84 mV at
+# worst, a tenth of the mismatch sigma; the record starts at 16 us, 7 us after the supply is up
 LENGTH = 64
 
 

@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit)
-tran 1n 70u 0 20n
+tran 1n 65.5u 0 20n
 wrdata offset.txt v(clk) v(bit)
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from natdsm import bench, measure  # noqa: E402
 
-START = 35.15625e-6
+START = 15.625e-6
 CLOCKS = 512
 AMPLITUDE = 0.45
 

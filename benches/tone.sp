@@ -4,8 +4,8 @@ natdsm gain at 10 kHz, -6 dBFS
 
 Xdut inp inn clk 0 0 vref ibias bit vdd vss natdsm
 
-* Differential 10 kHz sine of 0.45 V about VCMI, two cycles from 35 us
-.param start=35.15625u amplitude=0.225
+* Differential 10 kHz sine of 0.45 V about VCMI, two cycles from clock 40
+.param start=15.625u amplitude=0.225
 Vcm cm 0 pwl(0 0 10u {vref/2})
 Esinep drivep cm sine 0 1
 Esinen driven cm sine 0 -1
@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit)
-tran 1n 236u 0 20n
+tran 1n 217u 0 20n
 wrdata tone.txt v(clk) v(bit)
 .endc
 .end
