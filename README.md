@@ -49,9 +49,47 @@ The test logic (count, done and pass) is not built yet.
 
 ## Results
 
-Every figure below is from the transistor schematic (every block as transistors, nothing ideal in the loop), from the whole sign-off run `signoff run signoff/natdsm.toml` that CI makes, at tt, slow_cold and fast_hot unless a row names fewer. Thermal noise is a .noise estimate.
+Every figure below comes from the transistor schematic, with every block as transistors and nothing ideal in the loop, in one CI run (CI_RUN_NAME). The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The noise row is a .noise estimate, taken at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. The project's own rows follow the specification's, and stretch rows are left out. The rows that are not yet met or not yet built are in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | unit | bench |
+|---|---|---|---|---|---|---|
+| testmode_pos | 154 to 166 | 160 | 160 | 159 | ones of 256 | testmode |
+| testmode_neg | 90 to 102 | 97 | 96 | 97 | ones of 256 | testmode |
+| noise | ≤ 30 | 19.37 | 19.51 | 19.45 | uVrms | noise |
+| pm_integrator1 | ≥ 55 | 72.15 | 80.37 | 65.07 | deg | loop1 |
+| pm_integrator1_cm | ≥ 45 | 75.86 | 77.42 | 73.62 | deg | loop1 |
+| pm_integrator2 | ≥ 50 | 71.22 | 79.38 | 64.22 | deg | loop2 |
+| pm_integrator2_cm | ≥ 45 | 53.12 | 51.12 | 53.68 | deg | loop2 |
+| startup | ≤ 20 | 2.536 | 2.62 | 2.924 | us | startup |
+| offset | -15 to 15 | -13.12 / 11.98 | -12.3 / 10.63 | -10.05 / 9.522 | mV | offset |
+| power | ≤ 400 | 236.2 |  |  | uW | power |
+| sine_tt | ≥ 76 | 81.18 |  |  | dB | sine |
+| tone_gain | -0.5 to 0.5 | -0.005 | 0.002 | -0.006 | dB | tone |
+| startup_cm | ≤ 50 | 7.96 | 8.66 | 14.93 | mV | startup |
+| startup_x2_swing | ≥ 0.5 | 1.038 | 0.739 | 1.368 | ratio | startup |
+| crossover_integrator1 | ≥ 8 | 10.67 | 12.14 | 9.571 | MHz | loop1 |
+| crossover_integrator2 | ≥ 8 | 10.3 | 11.64 | 9.292 | MHz | loop2 |
+| gain_integrator1 | ≥ 60 | 76.55 | 79.7 | 66.57 | dB | loop1 |
+| gain_integrator2 | ≥ 60 | 73.21 | 76.72 | 63.27 | dB | loop2 |
+| saturation_integrator1 | ≥ 50 | 95.86 | 79.48 | 61.71 | mV | loop1 |
+| saturation_integrator2 | ≥ 50 | 90.04 | 56.57 | 64.15 | mV | loop2 |
+| dac_switch_high | ≤ 2000 | 665.2 | 898.6 | 594.9 | ohm | dac |
+| dac_switch_low | ≤ 2000 | 635.3 | 641.3 | 680.7 | ohm | dac |
+| comparator_regeneration | ≤ 100 | 52.3 | 60.29 | 50.26 | ps | comparator |
+| summer_delay | ≤ 15 | 4.17 | 5.018 | 3.442 | ns | summer |
+| comparator_delay | ≤ 15 | 1.044 | 1.595 | 0.864 | ns | comparator |
+
+You can run the sine bench at the other two corners outside CI with `signoff sim signoff/natdsm.toml sine --corner slow_cold` (and `fast_hot`). These runs, on the same schematic and bench, gave:
+
+| corner | SQNDR (dB) | latest decision after the clock (ns) |
+|---|---|---|
+| slow_cold | 78.13 | 2.48 |
+| fast_hot | 83.37 | 1.32 |
+
+Each bench's CPU time in that CI run is the sum of its ngspice runs' wall times, each run on one thread:
+
+CPU_TABLE
+
 
 ## Test mode
 
@@ -68,7 +106,7 @@ You need the following on the machine:
 
 `.ci/run` installs all of these that a fresh machine lacks, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
-To run the whole modulator at typical converting a -6 dBFS 1 kHz sine, which prints the test-mode counts and the SQNDR and writes `doc/spectrum.png` (about 15 minutes on four cores):
+To run the whole modulator at typical converting a -6 dBFS 1 kHz sine, which prints the test-mode counts and the SQNDR and writes `doc/spectrum.png` (about 25 minutes on four cores):
 
     make demo
 
