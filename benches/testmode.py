@@ -18,9 +18,13 @@ def main():
         raise measure.MeasurementError("expected one rise of test_en and one of test_neg")
 
     # Count as the test logic does
-    count_pos, count_neg = measure.test_counts(time, clock, bit, [enable_rise[0], negative_rise[0]], supply)
-    print(f"count_pos = {count_pos}")
-    print(f"count_neg = {count_neg}")
+    window_pos, window_neg = measure.test_windows(time, clock, bit, [enable_rise[0], negative_rise[0]], supply)
+    print(f"count_pos = {int(window_pos.sum())}")
+    print(f"count_neg = {int(window_neg.sum())}")
+
+    # Report the run check: longest run of ones at +1/4 and of zeros at -1/4
+    print(f"run_pos = {measure.longest_run(window_pos, 1)}")
+    print(f"run_neg = {measure.longest_run(window_neg, 0)}")
 
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - A die with a dead x2 gets pass = 1 because pass is defined by the count window alone.
      - Serious
      - pass requires the count window and the run check together: three ones in a row at +1/4, three zeros in a row at -1/4.
-     - Rule written in the README's test-mode section. The logic and the model check are pending.
+     - Rule written in the README's test-mode section. ``testmode`` prints ``run_pos`` and ``run_neg``, the longest runs that the check looks at; its post script, run again on the transistor records of the CI run named in the README (schematic), gave 3 at tt and slow_cold and 4 at fast_hot, at both polarities. The logic and the check on the model are pending.
    * - S3
      - The test taps drove OTA1 through Rtest, so a die with an open Rin or a dead Rin switch passed.
      - Serious

@@ -232,13 +232,30 @@ def window_start(edges, event, sync=2, wait=32):
     return int(after[0] + sync + wait)
 
 
-def test_counts(time, clock, bit, events, supply, sync=2, wait=32, length=256):
-    """Ones counted by the test logic after each event (test_en rising, test_neg changing)"""
+def test_windows(time, clock, bit, events, supply, sync=2, wait=32, length=256):
+    """Bits that the test logic counts after each event (test_en rising, test_neg changing)"""
     edges = crossings(time, clock, supply / 2, rising=False)
-    counts = []
+    windows = []
     for event in events:
         start = window_start(edges, event, sync, wait)
         if start + length > edges.size:
             raise MeasurementError(f"the window after {event * 1e6:.3f} us runs past the record")
-        counts.append(int(bits_at(time, bit, edges[start:start + length], supply).sum()))
-    return counts
+        windows.append(bits_at(time, bit, edges[start:start + length], supply))
+    return windows
+
+
+def test_counts(time, clock, bit, events, supply, sync=2, wait=32, length=256):
+    """Ones counted by the test logic after each event (test_en rising, test_neg changing)"""
+    return [int(window.sum()) for window in test_windows(time, clock, bit, events, supply, sync, wait, length)]
+
+
+def longest_run(bits, value):
+    """Longest run of consecutive bits equal to value"""
+    array = _bits(bits)
+    if value not in (0, 1):
+        raise MeasurementError(f"a bit is 0 or 1, not {value}")
+    best = run = 0
+    for bit in array:
+        run = run + 1 if bit == value else 0
+        best = max(best, run)
+    return best

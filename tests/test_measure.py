@@ -277,6 +277,23 @@ def test_decision_delays_rejects_missing_edges():
         measure.decision_delays(t, np.zeros(t.size), clock, 1.8)
 
 
+def test_longest_run_of_each_level():
+    bits = [1, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 0, 0, 1]
+    assert measure.longest_run(bits, 1) == 3
+    assert measure.longest_run(bits, 0) == 4
+    assert measure.longest_run(bits[::-1], 0) == 4
+    assert measure.longest_run([0, 0, 0], 1) == 0
+
+
+def test_longest_run_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.longest_run([0, 1, 2], 1)
+    with pytest.raises(MeasurementError):
+        measure.longest_run([0, 1, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        measure.longest_run([], 1)
+
+
 def test_window_start_counts_sync_and_wait():
     edges = np.arange(100) * 1e-6 + 0.5e-6
     assert measure.window_start(edges, 10.2e-6) == 10 + 34

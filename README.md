@@ -49,7 +49,7 @@ The test logic (count, done and pass) is not built yet.
 
 ## Results
 
-Every figure below comes from the transistor schematic, with every block as transistors and nothing ideal in the loop, in one CI run (CI_RUN_NAME). The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The noise row is a .noise estimate, taken at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. The project's own rows follow the specification's, and stretch rows are left out. The rows that are not yet met or not yet built are in `signoff/pending`.
+Every figure below comes from the transistor schematic, with every block as transistors and nothing ideal in the loop, in one CI run: `.ci/run` in a clean clone of commit d64d914 on 23 December 2026, which ended SIGNOFF OPEN with all of its open rows on the pending list. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The noise row is a .noise estimate, taken at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. The project's own rows follow the specification's, and stretch rows are left out. The rows that are not yet met or not yet built are in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | unit | bench |
 |---|---|---|---|---|---|---|
@@ -61,10 +61,10 @@ Every figure below comes from the transistor schematic, with every block as tran
 | pm_integrator2 | ≥ 50 | 71.22 | 79.38 | 64.22 | deg | loop2 |
 | pm_integrator2_cm | ≥ 45 | 53.12 | 51.12 | 53.68 | deg | loop2 |
 | startup | ≤ 20 | 2.536 | 2.62 | 2.924 | us | startup |
-| offset | -15 to 15 | -13.12 / 11.98 | -12.3 / 10.63 | -10.05 / 9.522 | mV | offset |
+| offset | -15 to 15 | -11.74 / 10.55 | -13.12 / 11.32 | -9.475 / 9.211 | mV | offset |
 | power | ≤ 400 | 236.2 |  |  | uW | power |
 | sine_tt | ≥ 76 | 81.18 |  |  | dB | sine |
-| tone_gain | -0.5 to 0.5 | -0.005 | 0.002 | -0.006 | dB | tone |
+| tone_gain | -0.5 to 0.5 | -0.005 | 0.002 | -0.004 | dB | tone |
 | startup_cm | ≤ 50 | 7.96 | 8.66 | 14.93 | mV | startup |
 | startup_x2_swing | ≥ 0.5 | 1.038 | 0.739 | 1.368 | ratio | startup |
 | crossover_integrator1 | ≥ 8 | 10.67 | 12.14 | 9.571 | MHz | loop1 |
@@ -88,14 +88,31 @@ You can run the sine bench at the other two corners outside CI with `signoff sim
 
 Each bench's CPU time in that CI run is the sum of its ngspice runs' wall times, each run on one thread:
 
-CPU_TABLE
+| bench | runs | CPU time (min) |
+|---|---|---|
+| sine | 4 | 81.2 |
+| offset | 60 | 37.8 |
+| testmode | 3 | 6.3 |
+| tone | 3 | 5.9 |
+| comparator | 3 | 1.6 |
+| startup | 3 | 1.3 |
+| power | 1 | 0.7 |
+| loop1 | 3 | 0.3 |
+| loop2 | 3 | 0.3 |
+| summer | 3 | 0.2 |
+| dac | 3 | 0.2 |
+| noise | 3 | under 0.1 |
+| fault rin_open (testmode) | 3 | 4.7 |
+| fault ib2_open (startup) | 3 | 1.1 |
+
+The whole CI run took 30.2 minutes on this machine's 8 cores, 11 seconds over the 30 minutes aimed at. signoff starts runs in the order of the rows, so the four sine records, each about 20 minutes on one thread, start only after the 60 offset runs, 5.6 minutes into the sign-off run.
 
 
 ## Test mode
 
 In test mode the string draws 45 uA from VREF and its taps, ±0.225 V differential about 0.45 V, drive the input resistors through switches, so the test covers the same path as a customer's input. The tester leaves inp and inn open. The ideal counts are 160 and 96 ones of 256, and the window is ±6 counts.
 
-The test logic, still to be written, must follow these rules. test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks, and then asserts done. pass is set only when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the counted bits hold a run of three ones (test_neg = 0) or three zeros (test_neg = 1), which a first-order loop with a dead second integrator never makes at ±1/4. One polarity takes 290 clocks including the synchroniser. The tester must raise test_en at least 20 us after VDD reaches 90%, and must wait four clocks after changing test_neg before it polls done.
+The test logic, still to be written, must follow these rules. test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks, and then asserts done. pass is set only when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the counted bits hold a run of three ones (test_neg = 0) or three zeros (test_neg = 1), which an ideal first-order loop, as with a dead second integrator, never makes at ±1/4. One polarity takes 290 clocks including the synchroniser. The tester must raise test_en at least 20 us after VDD reaches 90%, and must wait four clocks after changing test_neg before it polls done.
 
 ## Using the project
 

@@ -50,4 +50,4 @@ Each entry is a failure met while building the first transistor version, with it
 
 With trtol = 1 the bench gave 81.0 dB at tt, 78.0 dB at slow_cold and 83.5 dB at fast_hot, with no decision later than 4.7 ns, but each record took 21 to 28 minutes. The sine bench now sets trtol = 2 and adds two pulse sources, connected to nothing but a resistor, whose corners put eight breakpoints 1 to 5.4 ns after each rising clock edge; at each breakpoint ngspice cuts the time step, so the regeneration is integrated in small steps. At tt this gave 81.2 dB with no decision later than 1.7 ns, at 5% less CPU time than trtol = 1. The bench refuses a record with a decision later than 20 ns. Rejected on the way: chgtol = 1e-16 (bit glitches at clock edges), bypass = 1 (bit edges ahead of the clock), Gear integration (a higher floor) and a 2 ns maximum step (2.6 times the CPU time for -81.3 dB). The other benches keep the default tolerances, because their figures are averages over many decisions.
 
-**Sign-off run of 38 minutes.** signoff starts runs in the order of the rows and runs the planted faults last, so the four sine records, 20 minutes each, started only after the 60 offset runs, 7.8 minutes in, and the faults took 1.5 minutes after them. The offset record went from 320 to 167 clocks, with a sinc² of 64 instead of 128, and the sine and tone records start at clock 40 instead of 90. CI_TIME_RESULT
+**Sign-off run of 38 minutes.** signoff starts runs in the order of the rows and runs the planted faults last, so the four sine records, 20 minutes each, started only after the 60 offset runs, 7.8 minutes in, and the faults took 1.5 minutes after them. The offset record went from 320 to 167 clocks, with a sinc² of 64 instead of 128, and the sine and tone records start at clock 40 instead of 90. The whole CI run then took 30.2 minutes, 11 seconds over the 30 aimed at; the sine records still start only after the offset runs, 5.6 minutes in.
