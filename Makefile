@@ -4,13 +4,13 @@ CONFIG := signoff/natdsm.toml
 GMID := build/gmid/pfet_01v8_lvt_fast_hot.pkl
 SIZERS := $(wildcard design/size_*.py)
 
-.PHONY: all gmid sizes loop-sweep test demo signoff crossings clean
+.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout layout-png
 
 all: gmid sizes
 
 # gm/ID tables of the kit's devices
 gmid: $(GMID)
-$(GMID): design/gmid_sweep.py
+$(GMID): design/gmid_sweep.py | build/requirements.stamp
 	$(PYTHON) design/gmid_sweep.py build/gmid
 
 # Device sizes from the tables
@@ -21,19 +21,41 @@ sizes: $(GMID)
 loop-sweep:
 	$(PYTHON) design/loop_sweep.py
 
+# Python packages once, and OpenBLAS because pydsm builds from source
+requirements: build/requirements.stamp
+build/requirements.stamp: requirements.txt
+	dpkg -s libopenblas-dev >/dev/null 2>&1 || (apt-get update && apt-get install -y libopenblas-dev)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
 # Measurement, model and sizing tests
-test: $(GMID)
+test: build/requirements.stamp $(GMID)
 	$(PYTHON) -m pytest -q
 
 # Whole modulator at typical: test-mode counts, then a -6 dBFS sine with its spectrum
-demo:
+demo: build/requirements.stamp
 	signoff sim $(CONFIG) testmode --corner tt
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) design/plot_spectrum.py build/signoff/natdsm.sim.sine/spec/sine/tt/bits.txt doc/spectrum.png
 
+# Block benches at slow_hot and fast_cold, recorded in doc/crossings.md
+crossings: build/requirements.stamp
+	$(PYTHON) design/crossings.py
+
 # Sign-off, every configuration
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# Layout of the first integrator, drawn from its schematic, and its plot
+LAYOUT_GDS := build/gds/integrator1.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/integrator1.tcl cells/integrator1.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl </dev/null
+	@test -f $@
+
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/integrator1_layout.png
 
 clean:
 	rm -rf build

@@ -4,9 +4,8 @@
 Vsupply vdd 0 PWL(0 0 1u 0 11u {vdd})
 Vmdd vdd vddbias 0
 
-* bench current sink with 10 MOhm in parallel
-* Hold the sink's compliance at 0 V so that ibias does not run negative while vdd is low.
-Bsink ibias 0 I = {ibias} * tanh(max(v(ibias), 0) / 0.05)
+* board current sink with a knee near 0.3 V and 10 MOhm in parallel
+Bsink ibias 0 I = {ibias} * tanh(max(v(ibias), 0) / 0.1)
 Rsink ibias 0 10meg
 
 * OTA bias diodes

@@ -29,7 +29,8 @@ Rsumn srcn sumnx 200k
 Csumn sumnx 0 20f
 Vproben sumnx sumn 0
 
-XDUT sump sumn clk bit bitb vddc vss comparator
+XDUT sump sumn clk bit bitb pin vddc vss comparator
+Cpin pin 0 50f
 
 * DAC and its Rdac loads
 XDAC bit bitb dacp dacn vref vdd vss dac

@@ -10,8 +10,8 @@ Vreference reference 0 pwl(0 0 10u {vref})
 Rreference reference vref 10
 Creference vref 0 100n
 
-* Bias current sink with a finite output resistance, ramped with the supply
-Ibias ibias 0 pwl(0 0 10u {ibias})
+* Board current sink, ramped with the supply, with a knee near 0.3 V and 100 MOhm
+Bbias ibias 0 i = {ibias} * min(time / 10u, 1) * tanh(max(v(ibias), 0) / 0.1)
 Rbias ibias 0 100Meg
 Cbias ibias 0 2p
 

@@ -1,4 +1,8 @@
-First integrator loop gain, Tian injection at the OTA1 outputs
+First integrator loop gain, Tian injection between the OTA1 outputs and the feedback side
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/top/wires.spice
 
 * supplies, reference and bias sinks
 Vdd1 vdd1 0 {vdd}
@@ -18,92 +22,91 @@ Vdacn dacns 0 {vref}
 Rdacp dacps dacp 1k
 Rdacn dacns dacn 1k
 
-Xdut inp inn dacp dacn x1p x1n vref ib1 vdd1 0 integrator1
+Xdut inp inn dacp dacn otap otan x1p x1n vref ib1 vdd1 0 integrator1
 
-* Tian probes between the OTA1 outputs x1 and everything they drive, y1
-Vprp y1p x1p dc 0 ac 0
-Vprn y1n x1n dc 0 ac 0
-Iprp 0 x1p dc 0 ac 0
-Iprn 0 x1n dc 0 ac 0
-
-* C1, the sensing strips and their capacitors, copied beyond the probes.
-* The control block opens the cell's own and checks that the copies match them.
-XC1rp1 xdut.vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rp2 xdut.vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rp3 xdut.vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rp4 xdut.vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rp5 xdut.vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rp6 xdut.vgp y1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rn1 xdut.vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rn2 xdut.vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rn3 xdut.vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rn4 xdut.vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rn5 xdut.vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XC1rn6 xdut.vgn y1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRsrp1 y1p srp1 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrp2 srp1 srp2 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrp3 srp2 srp3 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrp4 srp3 xdut.vcms 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrn1 y1n srn1 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrn2 srn1 srn2 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrn3 srn2 srn3 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XRsrn4 srn3 xdut.vcms 0 sky130_fd_pr__res_high_po w=0.35 l=249.92
-XCsrp xdut.vcms y1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCsrn xdut.vcms y1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* Tian probes between the OTA outputs and the cell's feedback side, which the top level joins
+Vprp x1p otap dc 0 ac 0
+Vprn x1n otan dc 0 ac 0
+Iprp 0 otap dc 0 ac 0
+Iprn 0 otan dc 0 ac 0
 
 * Both integrators run open loop at DC, so bench transconductors hold the
 * operating point, acting like 10 MOhm across each C1 and 100 kOhm across
 * each C2 but on the differential mode only, so that no virtual ground moves.
 * The strong one across C2 keeps x2 from following x1 with a large gain,
 * which would turn the summer into a heavy load.
-Gdc1p 0 xdut.vgp y1p y1n 50n
-Gdc1n 0 xdut.vgn y1n y1p 50n
+Gdc1p 0 xdut.vgp x1p x1n 50n
+Gdc1n 0 xdut.vgn x1n x1p 50n
 Gdc2p 0 xint2.vgp x2p x2n 5u
 Gdc2n 0 xint2.vgn x2n x2p 5u
 
-* load: second integrator, summer, comparator input estimate
-Xint2 y1p y1n x2p x2n vref ib2 vdd2 0 integrator2
-Xsum y1p y1n x2p x2n sump sumn 0 summer
-Ccmpp sump 0 20f
-Ccmpn sumn 0 20f
+* load as at the top level: second integrator, crossed summer, comparator in evaluation, wires
+Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
+Xsum x1n x1p x2p x2n sump sumn 0 summer
+Vdd3 vdd3 0 {vdd}
+Vclock clk 0 {vdd}
+Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
+Cpin pin 0 50f
+Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
+
+* A decided comparator, because the symmetric operating point leaves it metastable
+.nodeset v(xcmp.outn)=0
+
+* Saturation margins come from copies of OTA1's devices, biased through buffers
+* at the labelled nets, because extraction renumbers the cell's own devices.
+Es_vdd s_vdd 0 vdd1 0 1
+Es_vss s_vss 0 0 0 1
+Es_vref s_vref 0 vref 0 1
+Es_ib1 s_ib1 0 ib1 0 1
+Es_otap s_otap 0 otap 0 1
+Es_otan s_otan 0 otan 0 1
+Es_vgp s_vgp 0 xdut.vgp 0 1
+Es_vgn s_vgn 0 xdut.vgn 0 1
+Es_tail s_tail 0 xdut.tail 0 1
+Es_dp s_dp 0 xdut.dp 0 1
+Es_dn s_dn 0 xdut.dn 0 1
+Es_nb s_nb 0 xdut.nb 0 1
+Es_nbf s_nbf 0 xdut.nbf 0 1
+Es_snf s_snf 0 xdut.snf 0 1
+Es_sfp s_sfp 0 xdut.sfp 0 1
+Es_sfn s_sfn 0 xdut.sfn 0 1
+Es_scp s_scp 0 xdut.scp 0 1
+Es_scn s_scn 0 xdut.scn 0 1
+Es_cmc s_cmc 0 xdut.cmc 0 1
+Es_s12 s_s12 0 xdut.s12 0 1
+Es_cs s_cs 0 xdut.cs 0 1
+Es_ea s_ea 0 xdut.ea 0 1
+Es_eb s_eb 0 xdut.eb 0 1
+Es_vcms s_vcms 0 xdut.vcms 0 1
+XSm1p s_dp s_vgp s_tail s_tail sky130_fd_pr__pfet_01v8_lvt w=40.00 l=4.00 nf=8
+XSm1n s_dn s_vgn s_tail s_tail sky130_fd_pr__pfet_01v8_lvt w=40.00 l=4.00 nf=8
+XSm5 s_tail s_ib1 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8
+XSm7p s_otap s_ib1 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8
+XSm7n s_otan s_ib1 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8
+XSmb0 s_ib1 s_ib1 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=36.20 l=2.00 nf=4
+XSmbn s_nb s_ib1 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=9.05 l=2.00 nf=1
+XSmbf s_nbf s_ib1 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=9.05 l=2.00 nf=1
+XSm10a s_ea s_ea s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1.00 nf=1
+XSm10b s_eb s_eb s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1.00 nf=1
+XSm11 s_cmc s_eb s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1.00 nf=1
+XSmnd s_nb s_nb s_vss s_vss sky130_fd_pr__nfet_01v8 w=2.00 l=4.00 nf=1
+XSmnf s_nbf s_nbf s_snf s_vss sky130_fd_pr__nfet_01v8 w=8.00 l=4.00 nf=4
+XSm3fp s_dp s_nbf s_sfp s_vss sky130_fd_pr__nfet_01v8 w=24.00 l=4.00 nf=12
+XSm3fn s_dn s_nbf s_sfn s_vss sky130_fd_pr__nfet_01v8 w=24.00 l=4.00 nf=12
+XSm3cp s_dp s_cmc s_scp s_vss sky130_fd_pr__nfet_01v8 w=2.00 l=4.00 nf=1
+XSm3cn s_dn s_cmc s_scn s_vss sky130_fd_pr__nfet_01v8 w=2.00 l=4.00 nf=1
+XSm9 s_cs s_nb s_vss s_vss sky130_fd_pr__nfet_01v8 w=4.00 l=4.00 nf=2
+XSm12 s_cmc s_cmc s_s12 s_vss sky130_fd_pr__nfet_01v8 w=2.00 l=4.00 nf=1
+XSm6p s_otap s_dn s_vss s_vss sky130_fd_pr__nfet_01v8_lvt w=40.00 l=2.00 nf=8
+XSm6n s_otan s_dp s_vss s_vss sky130_fd_pr__nfet_01v8_lvt w=40.00 l=2.00 nf=8
+XSm8a s_ea s_vcms s_cs s_vss sky130_fd_pr__nfet_01v8_lvt w=1.80 l=1.00 nf=1
+XSm8b s_eb s_vref s_cs s_vss sky130_fd_pr__nfet_01v8_lvt w=1.80 l=1.00 nf=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x1p x1n y1p y1n xdut.vgp xdut.vgn vprp#branch vprn#branch vdd1#branch vref
-
-* check the copies against the cell
-op
-let mismatch = 0
-foreach s p n
-  foreach u 1 2 3 4 5 6
-    let mismatch = mismatch + abs(@c.xdut.xc1{$s}{$u}.c1[capacitance] - @c.xc1r{$s}{$u}.c1[capacitance])/1e-12
-  end
-  foreach u 1 2 3 4
-    let mismatch = mismatch + abs(@r.xdut.xrs{$s}{$u}.rbody[resistance] - @r.xrsr{$s}{$u}.rbody[resistance])/1e6
-    let mismatch = mismatch + abs(@r.xdut.xrs{$s}{$u}.rhead[resistance] - @r.xrsr{$s}{$u}.rhead[resistance])/1e6
-  end
-  let mismatch = mismatch + abs(@c.xdut.xcs{$s}.c1[capacitance] - @c.xcsr{$s}.c1[capacitance])/1e-12
-end
-if mismatch > 1e-9
-  echo "loop1: the bench copies of C1 or the sensing network differ from the cell, no figures"
-  quit 1
-end
-
-* open the cell's own C1 and sensing network
-foreach s p n
-  foreach u 1 2 3 4 5 6
-    alter @c.xdut.xc1{$s}{$u}.c1[capacitance] = 0
-  end
-  foreach u 1 2 3 4
-    alter @r.xdut.xrs{$s}{$u}.rbody[resistance] = 1e12
-    alter @r.xdut.xrs{$s}{$u}.rhead[resistance] = 1e12
-    alter @c.xdut.xrs{$s}{$u}.xc0.c0[capacitance] = 0
-    alter @c.xdut.xrs{$s}{$u}.xc1.c0[capacitance] = 0
-  end
-  alter @c.xdut.xcs{$s}.c1[capacitance] = 0
-end
+save x1p x1n otap otan xdut.vgp xdut.vgn vprp#branch vprn#branch vdd1#branch vref
 
 * operating point
 op
@@ -117,27 +120,27 @@ end
 let idd = -i(vdd1)*1e6
 let reference = v(vref)
 set reference = "$&reference"
-echo "loop1: OTA1 tail $&@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[id] A, second stage $&@m.xdut.xm7p.msky130_fd_pr__pfet_01v8_lvt[id] A a side, CMFB tail $&@m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] A"
+echo "loop1: OTA1 tail copy $&@m.xsm5.msky130_fd_pr__pfet_01v8_lvt[id] A, supply $&idd uA"
 
-* worst saturation margin
+* worst saturation margin of the copies
 let worst = 10
 set worstdevice = none
-foreach d xm1p xm1n xm5 xm7p xm7n xmb0 xmbn xmbf xm10a xm10b xm11
-  let margin = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+foreach d m1p m1n m5 m7p m7n mb0 mbn mbf m10a m10b m11
+  let margin = abs(@m.xs{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
     set worstdevice = $d
   end
 end
-foreach d xmnd xmnf xm3fp xm3fn xm3cp xm3cn xm9 xm12
-  let margin = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+foreach d mnd mnf m3fp m3fn m3cp m3cn m9 m12
+  let margin = abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8[vdsat])
   if margin < worst
     let worst = margin
     set worstdevice = $d
   end
 end
-foreach d xm6p xm6n xm8a xm8b
-  let margin = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+foreach d m6p m6n m8a m8b
+  let margin = abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
     set worstdevice = $d
@@ -145,7 +148,7 @@ foreach d xm6p xm6n xm8a xm8b
 end
 let satmargin = worst*1e3
 echo "sat_margin_mv = $&satmargin"
-echo "loop1: worst saturation margin in $worstdevice"
+echo "loop1: worst saturation margin in the copy of x$worstdevice"
 echo "idd_ua = $&idd"
 
 * differential injection, voltage then current
@@ -153,7 +156,7 @@ alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 180
 ac dec 20 1 1G
-let tv = -(v(x1p) - v(x1n))/(v(y1p) - v(y1n))
+let tv = -(v(otap) - v(otan))/(v(x1p) - v(x1n))
 set voltageplot = $curplot
 alter vprp acmag = 0
 alter vprn acmag = 0
@@ -177,7 +180,7 @@ alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 0
 ac dec 20 1 1G
-let tv = -(v(x1p) + v(x1n))/(v(y1p) + v(y1n))
+let tv = -(v(otap) + v(otan))/(v(x1p) + v(x1n))
 set voltageplot = $curplot
 alter vprp acmag = 0
 alter vprn acmag = 0

@@ -1,4 +1,7 @@
-Second integrator loop gain, Tian injection at the OTA2 outputs
+Second integrator loop gain, Tian injection between the OTA2 outputs and the feedback side
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/top/wires.spice
 
 * supplies, reference and bias sinks
 Vdd1 vdd1 0 {vdd}
@@ -17,34 +20,19 @@ Vdacp dacps 0 0
 Vdacn dacns 0 {vref}
 Rdacp dacps dacp 1k
 Rdacn dacns dacn 1k
-Xint1 inp inn dacp dacn x1p x1n vref ib1 vdd1 0 integrator1
+Xint1 inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 
 * zero-volt sources that step the OTA2 input for its gain and swing
 Vstepp u1p x1p 0
 Vstepn u1n x1n 0
 
-Xdut u1p u1n x2p x2n vref ib2 vdd2 0 integrator2
+Xdut u1p u1n otap otan x2p x2n vref ib2 vdd2 0 integrator2
 
-* Tian probes between the OTA2 outputs x2 and everything they drive, y2
-Vprp y2p x2p dc 0 ac 0
-Vprn y2n x2n dc 0 ac 0
-Iprp 0 x2p dc 0 ac 0
-Iprn 0 x2n dc 0 ac 0
-
-* C2, the sensing strips and their capacitors, copied beyond the probes.
-* The control block opens the cell's own and checks that the copies match them.
-XC2rp xdut.vgp y2p sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XC2rn xdut.vgn y2n sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XRsrp1 y2p srp1 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrp2 srp1 srp2 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrp3 srp2 srp3 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrp4 srp3 xdut.vcms 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrn1 y2n srn1 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrn2 srn1 srn2 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrn3 srn2 srn3 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XRsrn4 srn3 xdut.vcms 0 sky130_fd_pr__res_high_po w=0.35 l=500.81
-XCsrp xdut.vcms y2p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XCsrn xdut.vcms y2n sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+* Tian probes between the OTA outputs and the cell's feedback side, which the top level joins
+Vprp x2p otap dc 0 ac 0
+Vprn x2n otan dc 0 ac 0
+Iprp 0 otap dc 0 ac 0
+Iprn 0 otan dc 0 ac 0
 
 * Both integrators run open loop at DC, so bench transconductors hold the
 * operating point on the differential mode only, so that no virtual ground
@@ -53,47 +41,25 @@ XCsrn xdut.vcms y2n sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 * The one across C2 acts like 10 MOhm.
 Gdc1p 0 xint1.vgp x1p x1n 5u
 Gdc1n 0 xint1.vgn x1n x1p 5u
-Gdc2p 0 xdut.vgp y2p y2n 50n
-Gdc2n 0 xdut.vgn y2n y2p 50n
+Gdc2p 0 xdut.vgp x2p x2n 50n
+Gdc2n 0 xdut.vgn x2n x2p 50n
 
-* load: summer and comparator input estimate
-Xsum x1p x1n y2p y2n sump sumn 0 summer
-Ccmpp sump 0 20f
-Ccmpn sumn 0 20f
+* load as at the top level: crossed summer, comparator in evaluation, wires
+Xsum x1n x1p x2p x2n sump sumn 0 summer
+Vdd3 vdd3 0 {vdd}
+Vclock clk 0 {vdd}
+Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
+Cpin pin 0 50f
+Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
+
+* A decided comparator, because the symmetric operating point leaves it metastable
+.nodeset v(xcmp.outn)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x1p x1n x2p x2n y2p y2n xdut.vgp xdut.vgn vprp#branch vprn#branch vdd2#branch vref
-
-* check the copies against the cell
-op
-let mismatch = 0
-foreach s p n
-  let mismatch = mismatch + abs(@c.xdut.xc2{$s}.c1[capacitance] - @c.xc2r{$s}.c1[capacitance])/1e-12
-  foreach u 1 2 3 4
-    let mismatch = mismatch + abs(@r.xdut.xrs{$s}{$u}.rbody[resistance] - @r.xrsr{$s}{$u}.rbody[resistance])/1e6
-    let mismatch = mismatch + abs(@r.xdut.xrs{$s}{$u}.rhead[resistance] - @r.xrsr{$s}{$u}.rhead[resistance])/1e6
-  end
-  let mismatch = mismatch + abs(@c.xdut.xcs{$s}.c1[capacitance] - @c.xcsr{$s}.c1[capacitance])/1e-12
-end
-if mismatch > 1e-9
-  echo "loop2: the bench copies of C2 or the sensing network differ from the cell, no figures"
-  quit 1
-end
-
-* open the cell's own C2 and sensing network
-foreach s p n
-  alter @c.xdut.xc2{$s}.c1[capacitance] = 0
-  foreach u 1 2 3 4
-    alter @r.xdut.xrs{$s}{$u}.rbody[resistance] = 1e12
-    alter @r.xdut.xrs{$s}{$u}.rhead[resistance] = 1e12
-    alter @c.xdut.xrs{$s}{$u}.xc0.c0[capacitance] = 0
-    alter @c.xdut.xrs{$s}{$u}.xc1.c0[capacitance] = 0
-  end
-  alter @c.xdut.xcs{$s}.c1[capacitance] = 0
-end
+save x1p x1n x2p x2n otap otan xdut.vgp xdut.vgn vprp#branch vprn#branch vdd2#branch vref
 
 * operating point
 op
@@ -109,7 +75,7 @@ let reference = v(vref)
 set reference = "$&reference"
 echo "loop2: OTA2 tail $&@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[id] A, second stage $&@m.xdut.xm7p.msky130_fd_pr__pfet_01v8_lvt[id] A a side, CMFB tail $&@m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] A"
 
-* worst saturation margin
+* worst saturation margin, by device name, because integrator2 stays a schematic
 let worst = 10
 set worstdevice = none
 foreach d xm1p xm1n xm5 xm7p xm7n xmb0 xmbn xmbf xm10a xm10b xm11
@@ -143,7 +109,7 @@ alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 180
 ac dec 20 1 1G
-let tv = -(v(x2p) - v(x2n))/(v(y2p) - v(y2n))
+let tv = -(v(otap) - v(otan))/(v(x2p) - v(x2n))
 set voltageplot = $curplot
 alter vprp acmag = 0
 alter vprn acmag = 0
@@ -167,7 +133,7 @@ alter vprp acmag = 1
 alter vprn acmag = 1
 alter vprn acphase = 0
 ac dec 20 1 1G
-let tv = -(v(x2p) + v(x2n))/(v(y2p) + v(y2n))
+let tv = -(v(otap) + v(otan))/(v(x2p) + v(x2n))
 set voltageplot = $curplot
 alter vprp acmag = 0
 alter vprn acmag = 0

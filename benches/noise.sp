@@ -1,4 +1,8 @@
 First integrator input-referred noise, .noise estimate with the second integrator as load
+.include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/top/wires.spice
 
 * supplies, reference and bias sinks
 Vdd1 vdd1 0 {vdd}
@@ -32,13 +36,25 @@ Vbalancen inns innb {vref/2}
 Rsp inpb inp 1k noisy=0
 Rsn innb inn 1k noisy=0
 
-Xdut inp inn dacp dacn x1p x1n vref ib1 vdd1 0 integrator1
+Xdut inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 
-* load: second integrator, summer and comparator input estimate
-Xint2 x1p x1n x2p x2n vref ib2 vdd2 0 integrator2
-Xsum x1p x1n x2p x2n sump sumn 0 summer
-Ccmpp sump 0 20f
-Ccmpn sumn 0 20f
+* load as at the top level: second integrator, crossed summer, comparator in evaluation, wires
+Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
+Xsum x1n x1p x2p x2n sump sumn 0 summer
+Vdd3 vdd3 0 {vdd}
+Vclock clk 0 {vdd}
+Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
+Cpin pin 0 50f
+Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
+.nodeset v(xcmp.outn)=0
+
+* One Rin leg alone, four kit segments as drawn, to show that the poly makes its
+* thermal noise in .noise without naming a device inside the drawn cell
+Vleg leg0 0 dc {vref/2} ac 1
+XRleg1 leg0 leg1 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRleg2 leg1 leg2 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRleg3 leg2 leg3 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRleg4 leg3 leg4 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
 
 .control
 set num_threads=1
@@ -54,34 +70,32 @@ if operror > 50
   quit 1
 end
 
-* input-referred noise over the band, with each device's share kept
+* input-referred noise over the band
 noise v(x1p, x1n) vsig dec 50 20 10k 1000
 setplot noise2
 let total = inoise_total*1e6
 echo "inoise_uvrms = $&total"
 
-* Rin and Rdac of the first integrator, both poly segments of each
-let share = 0
-foreach name rinp rinn rdacp rdacn
-  foreach segment 1 2 3 4
-    foreach part rbody rhead
-      let share = share + inoise_total_r.xdut.x{$name}{$segment}.{$part}^2
-    end
-  end
-end
-let resistors = sqrt(share)*1e6
+* the leg's own noise, open at its far end so that its gain is one
+noise v(leg4) vleg dec 50 20 10k 1000
+setplot noise4
+let leg = inoise_total*1e6
+
+* Rin and Rdac on both sides are four such legs, whose noise adds as 16kTR
+let resistors = 2*leg
 echo "inoise_resistors_uvrms = $&resistors"
 
-* 16kTR over the band for the simulated resistance, to show the poly noise is there
+* 4kTR over the band for the leg's resistance, with the temperature coefficient
 let resistance = 0
 foreach segment 1 2 3 4
-  let resistance = resistance + @r.xdut.xrinp{$segment}.rbody[resistance] + @r.xdut.xrinp{$segment}.rhead[resistance]
+  let resistance = resistance + @r.xrleg{$segment}.rbody[resistance] + @r.xrleg{$segment}.rhead[resistance]
 end
 let kelvin = $temp + 273.15
-let expected = sqrt(16*1.380649e-23*kelvin*resistance*(10e3 - 20))*1e6
-echo "noise: 16kTR for $&resistance Ohm is $&expected uVrms, before the temperature coefficient"
-if resistors < 0.5*expected
-  echo "noise: the poly resistors make too little noise in .noise"
+let expected = sqrt(4*1.380649e-23*kelvin*resistance*(10e3 - 20))*1e6
+echo "noise: one Rin leg of $&resistance Ohm makes $&leg uVrms against $&expected uVrms for 4kTR"
+if leg < 0.5*expected
+  echo "noise: the poly resistors make too little noise in .noise, inoise_uvrms refused"
+  quit 1
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 natdsm offset with both inputs at the input common mode
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/breakpoints.spice
 .include $ROOT/top/natdsm.spice
 
 Xdut inp inn clk 0 0 vref ibias bit vdd vss natdsm

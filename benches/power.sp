@@ -1,5 +1,6 @@
 natdsm supply and reference power in normal operation
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/breakpoints.spice
 .include $ROOT/top/natdsm.spice
 
 Xdut inp inn clk 0 0 vref ibias bit vdd vss natdsm

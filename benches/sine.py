@@ -7,24 +7,20 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import loop, measure, wave  # noqa: E402
+from natdsm import bench, loop, measure, wave  # noqa: E402
 
 ROOT = os.getcwd()
 START_CLOCK = 40
 CLOCKS = 5120
 PHASES = [0.0, 90.0, 180.0, 270.0]
 SIGNAL_BIN = 2
-BAND_BIN = 20
-LATE_NS = 20.0
+BAND_BIN = measure.band_bin(CLOCKS)
 
-# Set trtol = 2 because at the default of 7 integration errors leave a white floor near the
-# shaped quantization noise. The breakpoint sources cut the time step at eight instants 1 to 5.4 ns
-# after each rising clock edge; without them the step outgrows the comparator's 50 ps regeneration,
-# and the trapezoidal rule can hold the latch undecided for a whole phase.
 DECK = """natdsm 1 kHz record at {phase} degrees
 .include {header}
 .include {netlist}
 .include {root}/benches/harness.spice
+.include {root}/benches/breakpoints.spice
 .include {root}/top/natdsm.spice
 
 Xdut inp inn clk 0 0 vref ibias bit vdd vss natdsm
@@ -40,18 +36,11 @@ Cpinp inp 0 2p
 Cpinn inn 0 2p
 Cbit bit 0 50f
 
-* Time-step breakpoints, no load on the circuit
-Vbreaka breaka 0 pulse(0 1 {{period/2+1.0n}} 0.3n 0.5n 0.4n {{period}})
-Rbreaka breaka 0 1meg
-Vbreakb breakb 0 pulse(0 1 {{period/2+2.8n}} 0.6n 1.2n 0.8n {{period}})
-Rbreakb breakb 0 1meg
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit)
-option trtol=2
 tran 1n {stop} 0 20n
 wrdata {out} v(clk) v(bit)
 .endc
@@ -78,10 +67,8 @@ def run(index, folder, supply):
         raise measure.MeasurementError(f"record {index} holds {edges.size} of {CLOCKS} clocks")
 
     # Refuse a record in which the simulator held a decision
-    late = measure.decision_delays(time, clock, bit, supply, start=edges[0]).max() * 1e9
-    print(f"sine: record {index} at {PHASES[index]:.0f} degrees done, latest decision {late:.2f} ns", flush=True)
-    if late > LATE_NS:
-        raise measure.MeasurementError(f"record {index} holds a decision {late:.1f} ns after the clock")
+    late = bench.refuse_late_decisions(time, clock, bit, supply, edges[0],
+                                       label=f"sine: record {index} at {PHASES[index]:.0f} degrees")
     return measure.bits_at(time, bit, edges, supply), late
 
 

@@ -35,6 +35,7 @@ def main():
     edges = measure.crossings(time, clock, supply / 2, rising=False)
     edges = edges[edges > start]
     bits = measure.bits_at(time, bit, edges, supply)
+    late = bench.refuse_late_decisions(time, clock, bit, supply, edges[0] - period / 2, label="startup")
     toggle_settle = max(edges[measure.toggling_from(bits, WINDOW)] - start, 0.0)
 
     # Compare the end state with VREF and x2's swing with the ideal loop at zero input
@@ -46,6 +47,7 @@ def main():
     print(f"settle_us = {max(cm_settle, toggle_settle) * 1e6:.3f}")
     print(f"cm_error_mv = {cm_error * 1e3:.2f}")
     print(f"x2_swing_ratio = {x2_peak / float(ideal_peak[0]):.3f}")
+    print(f"decision_max_ns = {late:.3f}")
 
 
 if __name__ == "__main__":

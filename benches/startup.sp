@@ -1,5 +1,6 @@
 natdsm start-up from the supply ramp
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/breakpoints.spice
 .include $ROOT/top/natdsm.spice
 
 Xdut inp inn clk 0 0 vref ibias bit vdd vss natdsm

@@ -12,7 +12,8 @@ Rx1n x1ns x1n 100
 Vx2 x2 0 {vref}
 
 Xsum x1p x1n x2 x2 sump sumn 0 summer
-Xcmp sump sumn clk bit bitb vdd 0 comparator
+Xcmp sump sumn clk bit bitb pin vdd 0 comparator
+Cpin pin 0 50f
 Xdac bit bitb dacp dacn vref vdd 0 dac
 Rdacp dacp cm 200k
 Rdacn dacn cm 200k

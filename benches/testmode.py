@@ -19,12 +19,14 @@ def main():
 
     # Count as the test logic does
     window_pos, window_neg = measure.test_windows(time, clock, bit, [enable_rise[0], negative_rise[0]], supply)
+    late = bench.refuse_late_decisions(time, clock, bit, supply, enable_rise[0], label="testmode")
     print(f"count_pos = {int(window_pos.sum())}")
     print(f"count_neg = {int(window_neg.sum())}")
 
     # Report the run check: longest run of ones at +1/4 and of zeros at -1/4
     print(f"run_pos = {measure.longest_run(window_pos, 1)}")
     print(f"run_neg = {measure.longest_run(window_neg, 0)}")
+    print(f"decision_max_ns = {late:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 natdsm test mode at +1/4 and -1/4 full scale
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/breakpoints.spice
 .include $ROOT/top/natdsm.spice
 
 Xdut inp inn clk test_en test_neg vref ibias bit vdd vss natdsm

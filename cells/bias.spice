@@ -2,8 +2,9 @@
 .subckt bias ibias ib1 ib2 vdd vss
 
 * PMOS input diode and its copy, 10 uA each at gm/ID 8
-XMinput ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20.96 l=4 nf=4 ad=3.039 as=4.559 pd=22.12 ps=33.18
-XMcopy ngate ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20.96 l=4 nf=4 ad=3.039 as=4.559 pd=22.12 ps=33.18
+* LVT holds the ibias pin at 0.77 V at slow_cold, so a board sink with 0.3 V of compliance has room.
+XMinput ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.12 l=4 nf=4 ad=4.802 as=7.204 pd=34.28 ps=51.42
+XMcopy ngate ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.12 l=4 nf=4 ad=4.802 as=7.204 pd=34.28 ps=51.42
 
 * NMOS diode, four 2.5 uA units at gm/ID 8, long for output resistance
 XMdiodea ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=4 ad=0.4002 as=0.4002 pd=3.34 ps=3.34

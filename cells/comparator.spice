@@ -1,5 +1,5 @@
 * StrongARM comparator with SR latch
-.subckt comparator sump sumn clk bit bitb vdd vss
+.subckt comparator sump sumn clk bit bitb pin vdd vss
 
 * clock buffer, minimum inverters
 XMclka_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,6 +57,13 @@ XMout1_p bit qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.62 l=0.15 nf=1 ad=0.4698 as=
 XMout2_n bitb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMout2_p bitb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.62 l=0.15 nf=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
 
+* pin buffer for the bit pin, with a matched dummy on q
+* The DAC drives and the pin are buffered apart, so the pin's load cannot skew q against qb.
+XMpin_n pin qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1 ns edges into 50 fF
+XMpin_p pin qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdummy_n spare q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdummy_p spare q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
 * wire load estimates
 Cwclkd clkd vss 3f
 Cwtail tail vss 1f
@@ -68,6 +75,8 @@ Cwq q vss 1f
 Cwqb qb vss 1f
 Cwbit bit vss 5f
 Cwbitb bitb vss 5f
+Cwpin pin vss 5f
+Cwspare spare vss 1f
 Cwsump sump vss 1f
 Cwsumn sumn vss 1f
 .ends comparator

@@ -1,5 +1,5 @@
 * First integrator, OTA1 with input and DAC resistors
-.subckt integrator1 inp inn dacp dacn x1p x1n vref ib1 vdd vss
+.subckt integrator1 inp inn dacp dacn otap otan x1p x1n vref ib1 vdd vss
 
 * bias: ib1 sinks 10 uA from this diode
 XMb0 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36.20 l=2.00 nf=4 ad=5.249 as=7.873 pd=37.36 ps=56.04 $ LVT keeps ib1 near 0.8 V at slow_cold
@@ -29,16 +29,16 @@ XRcn scn vss vss sky130_fd_pr__res_high_po w=0.35 l=59.25
 
 * second stage, 20 uA a side
 * LVT and weak inversion hold dp and dn low enough for the input pair at fast_hot
-XM6n x1n dp vss vss sky130_fd_pr__nfet_01v8_lvt w=40.00 l=2.00 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XM6p x1p dn vss vss sky130_fd_pr__nfet_01v8_lvt w=40.00 l=2.00 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XM7n x1n ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8 ad=10.5 as=13.12 pd=74.72 ps=93.4 $ low Vdsat for the upper swing at slow_cold
-XM7p x1p ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8 ad=10.5 as=13.12 pd=74.72 ps=93.4
+XM6n otan dp vss vss sky130_fd_pr__nfet_01v8_lvt w=40.00 l=2.00 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XM6p otap dn vss vss sky130_fd_pr__nfet_01v8_lvt w=40.00 l=2.00 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XM7n otan ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8 ad=10.5 as=13.12 pd=74.72 ps=93.4 $ low Vdsat for the upper swing at slow_cold
+XM7p otap ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8 ad=10.5 as=13.12 pd=74.72 ps=93.4
 
 * Miller compensation, bottom plates (c1) on the outputs
-XRzn dp zn vss sky130_fd_pr__res_high_po w=1.00 l=16.09 $ 5.6 kOhm, zero on the output pole
-XCcn zn x1n sky130_fd_pr__cap_mim_m3_1 w=22.92 l=22.92 $ 1.06 pF, crossover set at fast_hot
-XRzp dn zp vss sky130_fd_pr__res_high_po w=1.00 l=16.09
-XCcp zp x1p sky130_fd_pr__cap_mim_m3_1 w=22.92 l=22.92
+XRzn dp zn vss sky130_fd_pr__res_high_po w=0.69 l=11.83 $ 6.1 kOhm, zero on the output pole
+XCcn zn otan sky130_fd_pr__cap_mim_m3_1 w=21.20 l=21.20 $ 0.91 pF, crossover set at slow_hot
+XRzp dn zp vss sky130_fd_pr__res_high_po w=0.69 l=11.83
+XCcp zp otap sky130_fd_pr__cap_mim_m3_1 w=21.20 l=21.20
 
 * output common-mode sensing, 1 MOhm in four segments with 100 fF across
 XRsp1 x1p sp1 vss sky130_fd_pr__res_high_po w=0.35 l=249.92
@@ -76,41 +76,22 @@ XC1n4 vgn x1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XC1n5 vgn x1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XC1n6 vgn x1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* Rin and Rdac, 200 kOhm as four 50 kOhm segments each, 1 um wide for matching
-XRinp1 inp rinp1 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinp2 rinp1 rinp2 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinp3 rinp2 rinp3 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinp4 rinp3 vgp vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinn1 inn rinn1 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinn2 rinn1 rinn2 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinn3 rinn2 rinn3 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRinn4 rinn3 vgn vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacp1 dacp rdacp1 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacp2 rdacp1 rdacp2 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacp3 rdacp2 rdacp3 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacp4 rdacp3 vgp vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacn1 dacn rdacn1 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacn2 rdacn1 rdacn2 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacn3 rdacn2 rdacn3 vss sky130_fd_pr__res_high_po w=1.00 l=152.52
-XRdacn4 rdacn3 vgn vss sky130_fd_pr__res_high_po w=1.00 l=152.52
+* Rin and Rdac, 200 kOhm as four 50 kOhm segments each, 1.41 um wide for matching
+XRinp1 inp rinp1 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinp2 rinp1 rinp2 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinp3 rinp2 rinp3 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinp4 rinp3 vgp vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinn1 inn rinn1 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinn2 rinn1 rinn2 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinn3 rinn2 rinn3 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRinn4 rinn3 vgn vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacp1 dacp rdacp1 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacp2 rdacp1 rdacp2 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacp3 rdacp2 rdacp3 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacp4 rdacp3 vgp vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacn1 dacn rdacn1 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacn2 rdacn1 rdacn2 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacn3 rdacn2 rdacn3 vss sky130_fd_pr__res_high_po w=1.41 l=215.56
+XRdacn4 rdacn3 vgn vss sky130_fd_pr__res_high_po w=1.41 l=215.56
 
-* bottom-plate estimates, metal3 to substrate, 10 fF per pF
-Cbc1p x1p vss 60f
-Cbc1n x1n vss 60f
-Cbccp x1p vss 11f
-Cbccn x1n vss 11f
-Cbcsp x1p vss 1f
-Cbcsn x1n vss 1f
-
-* wire load estimates
-Cwvgp vgp vss 10f
-Cwvgn vgn vss 10f
-Cwdp dp vss 5f
-Cwdn dn vss 5f
-Cwx1p x1p vss 15f
-Cwx1n x1n vss 15f
-Cwtail tail vss 5f
-Cwib1 ib1 vss 5f
-Cwvcms vcms vss 3f
-Cwcmc cmc vss 3f
 .ends integrator1

@@ -16,7 +16,8 @@ DEVICES = {
     "pfet_01v8": (-1, [0.15, 0.3, 0.5, 1.0, 2.0, 4.0]),
     "pfet_01v8_lvt": (-1, [0.35, 0.5, 1.0, 2.0, 4.0]),
 }
-CORNERS = {"tt": ("tt", 27), "slow_cold": ("ss", -40), "fast_hot": ("ff", 125)}
+CORNERS = {"tt": ("tt", 27), "slow_cold": ("ss", -40), "fast_hot": ("ff", 125),
+           "slow_hot": ("ss", 125), "fast_cold": ("ff", -40)}
 WIDTH = 5.0
 VGS = np.round(np.arange(0.0, 1.8001, 0.025), 4)
 VDS = np.round(np.arange(0.0, 1.8001, 0.05), 4)

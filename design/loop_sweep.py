@@ -15,7 +15,7 @@ RATIOS = [0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2]
 CLOCKS = 16384
 SKIP = 512
 SIGNAL_BIN = 7
-BAND_BIN = 32
+BAND_BIN = measure.band_bin(CLOCKS)
 
 
 def main():

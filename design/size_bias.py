@@ -7,13 +7,13 @@ import gmid  # noqa: E402
 
 INPUT_CURRENT = 10e-6
 UNIT_CURRENT = 2.5e-6
-CORNERS = ("tt", "slow_cold", "fast_hot")
-SUPPLY = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+SUPPLY = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98, "slow_hot": 1.62, "fast_cold": 1.98}
 
 NMOS = "nfet_01v8"
 NMOS_LENGTH = 4.0
 NMOS_GM_ID = 8.0
-PMOS = "pfet_01v8"
+PMOS = "pfet_01v8_lvt"
 PMOS_LENGTH = 4.0
 PMOS_GM_ID = 8.0
 PMOS_FINGERS = 4

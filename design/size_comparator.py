@@ -149,6 +149,12 @@ def size_dac():
             f"{EDGE_TARGET * 1e9:.2f} ns")
         add(f"{name}_p", "pfet_01v8", w_out_p, 0.15, 1, "same edge as the NMOS at slow_cold")
 
+    # Bit pin buffer, twice the minimum for the pin's 50 fF, and its matched dummy on q
+    # The pin has its own buffer so that its load cannot skew the DAC drives.
+    for name in ("XMpin", "XMdummy"):
+        add(f"{name}_n", "nfet_01v8", 2 * 0.42, 0.15, 1, "1 ns edges into the 50 fF bit pin")
+        add(f"{name}_p", "pfet_01v8", 4 * 0.42, 0.15, 1, "twice the NMOS")
+
 
 def cell_devices(path):
     """Name to (W, L, nf) of every MOS in a cell file"""

@@ -6,10 +6,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gmid  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
-SUPPLY = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+SUPPLY = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98, "slow_hot": 1.62, "fast_cold": 1.98}
 # MIM capacitance per area relative to nominal at each corner's cap setting
-CAP_SCALE = {"tt": 1.0, "slow_cold": 2.23 / 2.0, "fast_hot": 1.78 / 2.0}
+CAP_SCALE = {"tt": 1.0, "slow_cold": 2.23 / 2.0, "fast_hot": 1.78 / 2.0, "slow_hot": 2.23 / 2.0, "fast_cold": 1.78 / 2.0}
 
 BIAS = 10e-6
 VCMI = 0.45
@@ -94,20 +94,21 @@ def size_ota1():
 
     # Feedback factor from the gate and strip capacitance at the virtual ground
     gate_cap = pair["tt"]["gm"] / (2 * math.pi * pair["tt"]["ft"])
-    input_resistor_width = 1.0
+    input_resistor_width = 1.41
     strip = 2 * 0.5 * poly_area(50e3, input_resistor_width) * STRIP_CAP
     virtual_ground_cap = gate_cap + strip + 10e-15
     beta = C1 / (C1 + virtual_ground_cap)
     log(f"virtual ground {virtual_ground_cap * 1e15:.0f} fF (gate {gate_cap * 1e15:.0f} fF), feedback factor {beta:.2f}")
 
-    # Miller capacitor from the crossover at fast_hot with 30 % margin
+    # Miller capacitor from the crossover at slow_hot with 30 % margin, because the hot pair
+    # has its lowest gm there and high capacitance slows the loop further
     target = 1.3 * CROSSOVER
-    miller_hot = beta * pair["fast_hot"]["gm"] / (2 * math.pi * target)
-    miller = miller_hot / CAP_SCALE["fast_hot"]
+    miller_hot = beta * pair["slow_hot"]["gm"] / (2 * math.pi * target)
+    miller = miller_hot / CAP_SCALE["slow_hot"]
     miller_side = mim_side(miller)
     miller = MIM_DENSITY * (miller_side + MIM_DW) ** 2
-    log(f"Cc {miller * 1e12:.2f} pF for {target / 1e6:.1f} MHz at fast_hot")
-    one.add("XCcp XCcn", miller_side, miller_side, 1, f"Miller {miller * 1e12:.2f} pF, crossover set at fast_hot", miller)
+    log(f"Cc {miller * 1e12:.2f} pF for {target / 1e6:.1f} MHz at slow_hot")
+    one.add("XCcp XCcn", miller_side, miller_side, 1, f"Miller {miller * 1e12:.2f} pF, crossover set at slow_hot", miller)
 
     # Load estimate at each output
     series = C1 * virtual_ground_cap / (C1 + virtual_ground_cap)
@@ -135,7 +136,7 @@ def size_ota1():
 
     # Zero-cancelling resistor at typical, from 1/gm6 times (1 + CL/Cc)
     zero_resistor = (1 + load / miller) / stage2["tt"]["gm"]
-    zero_width = 1.0
+    zero_width = 0.69
     zero_length = poly_length(zero_resistor, zero_width)
     log(f"Rz {zero_resistor / 1e3:.1f} kOhm")
     one.add("XRzp XRzn", zero_width, zero_length, 1, f"{zero_resistor / 1e3:.1f} kOhm puts the zero on the output pole",
@@ -244,7 +245,12 @@ def quarter(one):
             two.add(name, width, length, fingers, "whole finger, 2.5 uA, keeps the mirror ratio")
             continue
         if name == "XMnd":
-            two.add(name, width, length, 4 * fingers, "2.5 uA in 0.5 um fingers, the density of XM9")
+            two.add(name, 4 * width, length, 4 * fingers, "2.5 uA, twice XM9 for its 1.25 uA")
+            continue
+        if name == "XM9":
+            # OTA1's tail at a quarter of its current: a quarter-width tail left 36 mV of
+            # saturation margin at slow_hot, where its Vdsat is highest
+            two.add(name, width, length, fingers, "OTA1's CMFB tail at 1.25 uA, low Vdsat at slow_hot")
             continue
         if name == "XMnf":
             two.add(name, width, length, fingers, "2.5 uA, OTA1's diode")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor version. Each finding below is a case that broke the plan, with the fix taken and the test or run that covers it. Findings R1 to R11 come from the first review, S1 to S5 from the second. A finding that still waits for a part that is not built stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first transistor version. Each finding below is a case that broke the plan, with the fix taken and the test or run that covers it. Findings R1 to R11 come from the first review, S1 to S5 from the second, D1 to D16 from the review of the first transistor version, and E1 to E5 from the review of the plan for the drawn block, the model and the logic. A finding that still waits for a part that is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,108 @@ The plan was reviewed twice before and during the first transistor version. Each
      - Moderate
      - Ra || Rb = 200 kOhm in four strips a leg, so the kit's strip capacitance is spread along it; the delay sweep runs to 30% T.
      - ``summer`` prints the 50% delay into the comparator at every corner. The model's summer pole is pending.
+   * - D1
+     - The standard-threshold ibias diode put the pin at 0.27 V at slow_cold, so a board sink with 0.3 V of compliance halved every OTA current.
+     - Serious
+     - pfet_01v8_lvt input diode and copy (33.12/4). The benches sink ibias through a sink whose current falls off below about 0.3 V.
+     - ``bias`` prints ``ibias_v`` at every corner; project row ``bias_pin`` holds it at 0.4 V or more. ``make crossings`` records it at slow_hot and fast_cold.
+   * - D2
+     - ``phase_margin`` wrapped the phase, so a loop at -186 degrees read 354 degrees and an inverted loop 245 degrees, and both passed.
+     - Serious
+     - The phase is unwrapped over the sweep. A loop whose low-frequency phase is more than 90 degrees from zero, or whose margin is at or below 0 or above 180 degrees, is refused.
+     - ``tests/test_measure.py``: a -10 degree loop, an inverted loop and a 200 degree loop must fail, and a two-pole loop must read 45 degrees.
+   * - D3
+     - The run-of-three check has no margin on a good die.
+     - Serious
+     - The statistic and its threshold are chosen on the model.
+     - Waits for the model and the test logic (``testcount`` in ``signoff/pending``).
+   * - D4
+     - At slow_hot OTA2's CMFB tail had 36 mV of saturation margin and both crossovers sat near 8 MHz, because Cc was sized at fast_hot.
+     - Serious
+     - Cc sized at slow_hot (0.91 pF in OTA1, 0.23 pF in OTA2). OTA2's CMFB tail and its diode keep OTA1's widths at a quarter of the current.
+     - ``make crossings`` runs the block benches at slow_hot and fast_cold and writes ``doc/crossings.md``, failures included.
+   * - D5
+     - offset, testmode, tone and startup ran at the default trtol with no breakpoints, where the latch can be held metastable and a bit read late.
+     - Serious
+     - Every whole-modulator deck includes ``benches/breakpoints.spice`` (trtol = 2, breakpoints after each rising clock edge), and every post script refuses a record with a decision more than 20 ns late, through one shared function.
+     - ``tests/test_bench.py``. Each bench prints ``decision_max_ns``.
+   * - D6
+     - The loop sweep and the pydsm cross-check took the band to bin 32 of 16,384 clocks, which is OSR 256.
+     - Serious
+     - The band bin is derived from the record length and OSR 128 in one function, ``measure.band_bin``.
+     - ``tests/test_measure.py`` and ``tests/test_loop_sweep.py`` fail on the OSR 256 band. ``doc/loop_sweep.md`` was rerun and a1/a2 = 0.85 stays.
+   * - D7
+     - The tt sine records showed HD2 at -85 dBc.
+     - Moderate
+     - The bit pin had its DAC drive's 50 fF load, so the p-side DAC switched with rise and fall delays unlike the n side's. The resulting error grows with the number of transitions, which is an even function of the input. The pin now has its own buffer (see D12).
+     - Sine bench at tt on the schematic, before and after: bin 4 from -84.7 to -98.7 dBc, SQNDR from 81.18 to 84.39 dB (see ``doc/design_notes.md``).
+   * - D8
+     - The noise bench only printed when the poly resistors made too little noise.
+     - Minor
+     - The bench quits, and gives no figure, when one Rin leg alone makes less than half its 4kTR.
+     - ``noise`` prints the leg's noise against 4kTR at every corner.
+   * - D9
+     - The spectrum PNG put a -6 dBFS tone near -9.5 dBFS.
+     - Minor
+     - The plot scales the Hann spectrum so that a sine's peak bin reads its amplitude.
+     - ``tests/test_plot_spectrum.py``.
+   * - D10
+     - ``make test`` stopped at ``import numpy`` on a fresh Python.
+     - Minor
+     - ``make test``, ``make demo`` and the gm/ID tables depend on a stamp target that installs ``requirements.txt`` (and libopenblas-dev).
+     - ``make test`` in ``.ci/run``.
+   * - D11
+     - loop1, loop2 and noise connected the summer uncrossed, loaded the comparator with 20 fF, and left out the top-level wire loads.
+     - Minor
+     - The three benches load the integrators with the crossed summer, the comparator cell in evaluation, and the top level's own ``wires`` subcircuit.
+     - ``loop1``, ``loop2`` and ``noise`` at every corner.
+   * - D12
+     - The bit pin was also the DAC's drive node.
+     - Minor
+     - The comparator drives the DAC and the pin from separate buffers, with a matched dummy on the other latch output.
+     - ``comparator`` bench, and the sine bench of D7.
+   * - D13
+     - The offset was -13.1 / +11.3 mV at slow_cold against 15 mV.
+     - Moderate
+     - OTA1's input pair sets about three quarters of the offset variance (10.9 mV um over 160 um2, doubled by the noise gain), and the fixed-load degeneration resistors most of the rest. A DC deck of OTA1 gave a sigma of 2.7 to 2.9 mV at the input over 20 samples, where the loop bench had measured 4.1 mV. Late decisions in the offset bench (D5) are the likely cause of the difference.
+     - ``offset`` at every corner with the time-step settings of D5. The attempts are recorded in ``doc/design_notes.md``.
+   * - D14
+     - Comments disagreed with their own benches.
+     - Minor
+     - Comments corrected where they were read (see ``doc/design_notes.md``).
+     - None, by reading.
+   * - D15
+     - The Makefile listed ``crossings`` with no recipe.
+     - Minor
+     - ``make crossings`` runs ``design/crossings.py``.
+     - ``doc/crossings.md``.
+   * - D16
+     - Rin, Rdac and both Miller Rz were res_high_po at w = 1.00 um, which is not a width that the kit offers.
+     - Minor
+     - Rin and Rdac at 1.41 um (four 215.56 um segments), Rz at 0.69 um, from the sizing script.
+     - ``tests/test_sizes.py``.
+   * - E1
+     - Benches and faults named devices inside the drawn integrator1, which extraction renumbers.
+     - Serious
+     - integrator1 and integrator2 have their OTA outputs (otap, otan) and feedback side (x1p, x1n) as separate ports, joined at the top level. loop1 opens the loop there and takes saturation margins from copies of the kit devices biased at labelled nets. noise checks the poly noise on one Rin leg of kit devices alone. ``rin_open`` becomes the layout fault, and ``ib2_open`` was regenerated for the new top-level line.
+     - ``loop1``, ``loop2`` and ``noise`` on the schematic at every corner. The runs on the extracted cell are still to be made (``layout_integrator1`` in ``signoff/pending``).
+   * - E2
+     - The testmode bench cannot get the model's parameters.
+     - Serious
+     - One parameter script, shared by the model, testmode and sine benches.
+     - Waits for the model (``model`` in ``signoff/pending``).
+   * - E3
+     - The pass rule is never judged on transistors.
+     - Serious
+     - Rows on pass and on the statistic's margin in the transistor testmode run, and a dead-x2 fault aimed at the pass row.
+     - Waits for the test logic (``testcount`` in ``signoff/pending``).
+   * - E4
+     - The count agreement cannot fail for anything that sets SNDR.
+     - Serious
+     - The model is compared on x1 and x2 rms and peak and on the model's SQNDR on the sine records.
+     - Waits for the model (``model`` in ``signoff/pending``).
+   * - E5
+     - CI time is set by the longest record, not the row order.
+     - Serious
+     - The lock orders the rows longest first. ``.ci/run`` starts the integrator1 configuration beside natdsm's.
+     - The clean-clone CI run named in the README.

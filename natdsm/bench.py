@@ -1,7 +1,9 @@
 """Helpers for the benches' post scripts"""
 import os
 
-from . import wave
+from . import measure, wave
+
+LATE_NS = 20.0
 
 
 def conditions():
@@ -12,3 +14,15 @@ def conditions():
 def read(name, vectors):
     """Vectors of a wrdata file in the run's folder"""
     return wave.read(os.path.join(os.environ["SIGNOFF_DIR"], name), vectors)
+
+
+def refuse_late_decisions(time, clock, bit, supply, start, limit_ns=LATE_NS, label="bit"):
+    """Latest bit edge after start, in ns from its rising clock edge; a record beyond limit_ns is refused"""
+    late = float(measure.decision_delays(time, clock, bit, supply, start=start).max()) * 1e9
+    print(f"{label}: latest decision {late:.2f} ns after the rising clock edge", flush=True)
+
+    # Refuse a record in which the simulator held the latch undecided
+    if not late <= limit_ns:
+        raise measure.MeasurementError(f"{label}: a decision comes {late:.1f} ns after the rising clock edge, "
+                                       f"beyond {limit_ns:g} ns")
+    return late

@@ -58,6 +58,13 @@ def _levels(levels):
     return array
 
 
+def band_bin(clocks, osr=128):
+    """Last in-band bin of a record of clocks samples at oversampling ratio osr (10 kHz at 2.56 MHz, OSR 128)"""
+    if clocks <= 0 or clocks % (2 * osr):
+        raise MeasurementError(f"a record of {clocks} clocks does not end its band on a bin at OSR {osr}")
+    return clocks // (2 * osr)
+
+
 def sqndr_db_levels(records, signal_bin, band_bins):
     """In-band SQNDR of equal records, with the noise power averaged over them
 
@@ -107,7 +114,9 @@ def tone_gain_db(bits, signal_bin, amplitude, full_scale=0.9):
 def phase_margin(frequency, loop_gain):
     """Phase margin (deg) and crossover (Hz) of a complex loop gain T, where the loop is 1/(1 + T)
 
-    The first crossing of |T| = 1 from above is taken; the margin is 180 + angle(T) there.
+    The first crossing of |T| = 1 from above is taken. The phase is unwrapped over the sweep from its
+    first point, which must lie within 90 degrees of 0, and the margin is 180 plus the phase at the
+    crossing. An inverted loop or a margin outside 0 to 180 degrees fails.
     """
     f = np.asarray(frequency, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
@@ -123,10 +132,15 @@ def phase_margin(frequency, loop_gain):
     log_m = np.log10(magnitude[index:index + 2])
     fraction = log_m[0] / (log_m[0] - log_m[1])
     crossover = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
-    phase = np.unwrap(np.angle(gain))
-    phase_deg = np.degrees(phase[index] + fraction * (phase[index + 1] - phase[index]))
-    phase_deg = (phase_deg + 180) % 360 - 180
-    return float(180 + phase_deg), float(crossover)
+
+    # Refer the phase to the low-frequency point, which unwrap leaves as it is
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasurementError(f"the loop gain starts at {phase[0]:.0f} degrees instead of near 0 (an inverted loop)")
+    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    if not 0 < margin <= 180:
+        raise MeasurementError(f"phase margin of {margin:.1f} degrees lies outside 0 to 180")
+    return float(margin), float(crossover)
 
 
 def settle_time(time, value, final, tolerance, start=0.0):

@@ -68,17 +68,44 @@ def test_sqndr_averages_noise_power():
     assert both == pytest.approx(measure.sqndr_db_levels([loud], signal_bin, band) + 10 * np.log10(2 / 1.01), abs=0.5)
 
 
-def test_sqndr_ideal_loop_matches_pydsm():
+@pytest.fixture(scope="module")
+def ideal_loops():
+    """-6 dBFS sine in bin 28 of 65,536 clocks through the ideal CT loop and pydsm's MOD2"""
     from pydsm import delsig as pydsm
-    n, skip, signal_bin = 16384, 512, 7
+    n, skip, signal_bin = 65536, 512, 28
     u = loop.sine(n + skip, 0.45, signal_bin * (n + skip) / n, seed=1)
+    print(f"ideal loops: {n + skip} clocks through the CT model and pydsm", flush=True)
     bits, _, _ = loop.simulate(u, 1.2e-6, 1.2e-6, 1.5 * loop.PERIOD / 1.2e-6, 0.0, 10.0)
     v, _, _, _ = pydsm.simulateDSM(u / loop.FULL_SCALE, (np.array([1.0, 1.0]), np.array([0.0, 0.0]), 1.0))
     reference = (np.asarray(v).ravel() > 0).astype(int)
-    ct = measure.sqndr_db(bits[0][skip:], signal_bin, 32)
-    dt = measure.sqndr_db(reference[skip:], signal_bin, 32)
-    assert ct == pytest.approx(dt, abs=3.0)
-    assert ct > 90
+    return bits[0][skip:], reference[skip:], signal_bin
+
+
+def test_sqndr_ideal_loop_matches_pydsm(ideal_loops):
+    ct_bits, dt_bits, signal_bin = ideal_loops
+    band = measure.band_bin(ct_bits.size)
+    ct = measure.sqndr_db(ct_bits, signal_bin, band)
+    dt = measure.sqndr_db(dt_bits, signal_bin, band)
+    assert ct == pytest.approx(dt, abs=2.5)
+
+
+def test_sqndr_ideal_loop_in_10khz_band(ideal_loops):
+    # Compare with half the band (OSR 256), which reads near 99 dB
+    for bits in ideal_loops[:2]:
+        sqnr = measure.sqndr_db(bits, ideal_loops[2], measure.band_bin(bits.size))
+        assert 81 < sqnr < 88
+        assert measure.sqndr_db(bits, ideal_loops[2], measure.band_bin(bits.size, osr=256)) > sqnr + 8
+
+
+def test_band_bin_from_record_length():
+    assert measure.band_bin(16384) == 64
+    assert measure.band_bin(5120) == 20
+    assert measure.band_bin(65536) == 256
+    assert measure.band_bin(16384, osr=256) == 32
+    with pytest.raises(MeasurementError):
+        measure.band_bin(5000)
+    with pytest.raises(MeasurementError):
+        measure.band_bin(0)
 
 
 def test_tone_gain_of_ideal_loop():
@@ -123,11 +150,38 @@ def test_phase_margin_two_poles():
     assert 55 < margin < 70
 
 
-def test_phase_margin_sign_matters():
-    f = np.logspace(2, 9, 701)
-    right, _ = measure.phase_margin(f, two_pole(f, 1000.0, 10e3, 20e6))
-    wrong, _ = measure.phase_margin(f, -two_pole(f, 1000.0, 10e3, 20e6))
-    assert abs(wrong - right) == pytest.approx(180, abs=0.5)
+def test_phase_margin_known_45_degrees():
+    # Place the second pole at 10 MHz/sqrt(2), so that |T| = 1 exactly there
+    f = np.logspace(0, 9, 1801)
+    pole2 = 10e6 / np.sqrt(2)
+    margin, crossover = measure.phase_margin(f, two_pole(f, 1e5, 100.0, pole2))
+    assert crossover == pytest.approx(pole2, rel=0.01)
+    assert margin == pytest.approx(45.0 + np.degrees(np.arctan(100.0 / pole2)), abs=0.2)
+
+
+def test_phase_margin_past_180_fails():
+    # Delay the healthy loop until its phase at crossover is -190 degrees
+    f = np.logspace(0, 9, 1801)
+    healthy = two_pole(f, 1000.0, 10e3, 20e6)
+    margin, crossover = measure.phase_margin(f, healthy)
+    delay = np.radians(margin + 10) / (2 * np.pi * crossover)
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(f, healthy * np.exp(-2j * np.pi * f * delay))
+
+
+def test_phase_margin_inverted_loop_fails():
+    f = np.logspace(0, 9, 1801)
+    assert measure.phase_margin(f, two_pole(f, 1000.0, 10e3, 20e6))[0] > 0
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(f, -two_pole(f, 1000.0, 10e3, 20e6))
+
+
+def test_phase_margin_above_180_fails():
+    # Lead the loop by 20 degrees at its crossover, so that the margin would read 200
+    f = np.logspace(0, 9, 1801)
+    single = 1000.0 / (1 + 1j * f / 10e3)
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(f, single * np.exp(1j * np.radians(110) * f / 10e6))
 
 
 def test_phase_margin_rejects_bad_data():

@@ -22,15 +22,15 @@ The loop filter is CIFF with a1/a2 = Rb/Ra = 0.85, chosen by the ideal-loop swee
 
 | cell | contents |
 |---|---|
-| integrator1 | OTA1 (two-stage Miller, pfet_01v8_lvt pair, Miller Cc with zero-cancelling Rz, resistive-sensing CMFB), Rin and Rdac of 200 kOhm, C1 of six 1 pF MIM units a side |
-| integrator2 | OTA2 at a quarter of OTA1's widths and currents, R2 of 800 kOhm, 800 kOhm bleed resistors, C2 of 1.5 pF |
+| integrator1 | OTA1 (two-stage Miller, pfet_01v8_lvt pair, 0.91 pF Miller Cc sized at slow_hot with a zero-cancelling Rz, resistive-sensing CMFB), Rin and Rdac of 200 kOhm in 1.41 um res_high_po, C1 of six 1 pF MIM units a side; drawn in `layout/` |
+| integrator2 | OTA2 at a quarter of OTA1's widths and currents (the CMFB tail keeps OTA1's width), R2 of 800 kOhm, 800 kOhm bleed resistors, C2 of 1.5 pF |
 | summer | Ra = 434 kOhm and Rb = 370 kOhm a side in res_high_po strips |
-| comparator | clock buffer, StrongARM latch, NAND SR latch, output buffers |
+| comparator | clock buffer, StrongARM latch, NAND SR latch, DAC drive buffers, and a separate buffer for the bit pin |
 | dac | two inverters on VREF, pfet_01v8_lvt in an n-well on VREF and nfet_01v8 |
 | teststring | eight 2.5 kOhm res_high_po units from VREF, taps at 3/8 and 5/8, enable and tap switches |
-| bias | PMOS diode on ibias, mirrors to 10 uA (ib1) and 2.5 uA (ib2) |
+| bias | pfet_01v8_lvt diode on ibias, mirrors to 10 uA (ib1) and 2.5 uA (ib2) |
 
-The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, with the reason for each device's size beside it. The sizes come from gm/ID tables of the kit's devices (`make gmid`) through the scripts `design/size_*.py`, and `tests/test_sizes.py` checks that the cells carry exactly the sizes that the scripts print.
+The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, with the reason for each device's size beside it. Each integrator brings its OTA outputs (otap, otan) and its feedback side (C1 or C2, the sensing resistors and the outgoing wires) out as separate ports, which the top level joins, so that a bench opens the loop there without naming a device. The wire loads between blocks are one subcircuit, `top/wires.spice`, which the loop and noise benches use too. The sizes come from gm/ID tables of the kit's devices (`make gmid`) through the scripts `design/size_*.py`, and `tests/test_sizes.py` checks that the cells carry exactly the sizes that the scripts print.
 
 ## Ports
 
@@ -41,7 +41,7 @@ The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, wi
 | test_en | in | test mode: the string turns on and its taps drive inp and inn |
 | test_neg | in | test polarity: 0 for +1/4 full scale, 1 for -1/4 |
 | vref | in | 0.9 V reference for the DAC and both output common modes |
-| ibias | out | the board sinks 10 uA from this pin |
+| ibias | out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
 | bit | out | bitstream, ones density (1 + vin / 0.9 V) / 2, valid at the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -118,7 +118,7 @@ The test logic, still to be written, must follow these rules. test_en and test_n
 
 You need the following on the machine:
 - `signoff`, the project's sign-off command. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
-- ngspice 45 and the sky130A kit under `$PDK_ROOT`.
+- ngspice 45 and the sky130A kit under `$PDK_ROOT`, with Magic, netgen and KLayout for the drawn integrator1.
 - Python 3.11 with the packages in `requirements.txt`. The project imports numpy, scipy, matplotlib, pytest, pydsm (delta-sigma simulation, used to cross-check the ideal loop) and pygmid (gm/ID look-ups). pydsm builds only with Debian's libopenblas-dev installed.
 
 `.ci/run` installs all of these that a fresh machine lacks, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
@@ -131,7 +131,7 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (integrator1's GDS in `build/gds`, drawn by `layout/integrator1.tcl` with Magic's device generators), `make layout-png` (`doc/integrator1_layout.png`) and `make signoff`.
 
 ## Documents
 
@@ -140,3 +140,4 @@ Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device 
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |
 | doc/loop_sweep.md | the a1/a2 sweep of the ideal loop (generated) |
+| doc/crossings.md | the block benches at the crossings slow_hot and fast_cold (generated) |

@@ -48,6 +48,22 @@ Each entry is a failure met while building the first transistor version, with it
 - Truncation error. In a 1024-clock record at 5 kHz (tt), the in-band floor was -60.7 dB a bin at the default trtol of 7, -81.5 dB at trtol = 2 and -83.4 dB at trtol = 1, against -80.8 dB for the ideal loop.
 - Late decisions. At trtol = 2 the whole sine bench gave 53.0 dB at tt and 62.7 dB at slow_cold. In the tt record at 90 degrees, the time step grew far beyond the comparator's 50 ps regeneration time constant while the StrongARM was nearly balanced; the trapezoidal rule then held the latch at its metastable point, with its outputs at 0.90 and 0.86 V for the whole evaluation phase, and the bit changed at the falling edge, 196 ns late.
 
-With trtol = 1 the bench gave 81.0 dB at tt, 78.0 dB at slow_cold and 83.5 dB at fast_hot, with no decision later than 4.7 ns, but each record took 21 to 28 minutes. The sine bench now sets trtol = 2 and adds two pulse sources, connected to nothing but a resistor, whose corners put eight breakpoints 1 to 5.4 ns after each rising clock edge; at each breakpoint ngspice cuts the time step, so the regeneration is integrated in small steps. At tt this gave 81.2 dB with no decision later than 1.7 ns, at 5% less CPU time than trtol = 1. The bench refuses a record with a decision later than 20 ns. Rejected on the way: chgtol = 1e-16 (bit glitches at clock edges), bypass = 1 (bit edges ahead of the clock), Gear integration (a higher floor) and a 2 ns maximum step (2.6 times the CPU time for -81.3 dB). The other benches keep the default tolerances, because their figures are averages over many decisions.
+With trtol = 1 the bench gave 81.0 dB at tt, 78.0 dB at slow_cold and 83.5 dB at fast_hot, with no decision later than 4.7 ns, but each record took 21 to 28 minutes. The sine bench now sets trtol = 2 and adds two pulse sources, connected to nothing but a resistor, whose corners put eight breakpoints 1 to 5.4 ns after each rising clock edge; at each breakpoint ngspice cuts the time step, so the regeneration is integrated in small steps. At tt this gave 81.2 dB with no decision later than 1.7 ns, at 5% less CPU time than trtol = 1. The bench refuses a record with a decision later than 20 ns. Rejected on the way: chgtol = 1e-16 (bit glitches at clock edges), bypass = 1 (bit edges ahead of the clock), Gear integration (a higher floor) and a 2 ns maximum step (2.6 times the CPU time for -81.3 dB). The other whole-modulator benches kept the default tolerances at first; see the entries below for why that was wrong.
 
 **Sign-off run of 38 minutes.** signoff starts runs in the order of the rows and runs the planted faults last, so the four sine records, 20 minutes each, started only after the 60 offset runs, 7.8 minutes in, and the faults took 1.5 minutes after them. The offset record went from 320 to 167 clocks, with a sinc² of 64 instead of 128, and the sine and tone records start at clock 40 instead of 90. The whole CI run then took 30.2 minutes, 11 seconds over the 30 aimed at; the sine records still start only after the offset runs, 5.6 minutes in.
+
+## Margins at every corner and crossing
+
+Figures in this section are schematic simulations with `signoff sim`, at the corner named. slow_hot is ss, 1.62 V, 125 C with high R and C (run as slow_cold at 125 C); fast_cold is ff, 1.98 V, -40 C with low R and C.
+
+**OTA2's CMFB tail at 36 mV of saturation margin at slow_hot.** The quarter-width tail (1/4, 0.5 um fingers) ran at a high current density, so its Vdsat rose at 125 C. The tail and its diode now keep OTA1's 2 um fingers at a quarter of the current, which gave 52.7 mV. Widening the CMFB pair as well cost 4 degrees of CMFB phase margin (53 to 49), so the pair stays a quarter of OTA1's.
+
+**Crossover of 8.1 MHz at slow_hot.** Cc had been sized at fast_hot, but the pair's gm at slow_hot is as low and the capacitors are high there. Sizing Cc at slow_hot gave 0.91 pF for OTA1 (was 1.06 pF). loop1 then gave 9.8 MHz and 72 degrees at slow_hot and 65 degrees at fast_cold.
+
+**The bias pin at 0.27 V at slow_cold.** The standard-threshold input diode needed 1.35 V of |Vgs|. An LVT diode of the same gm/ID holds the pin at 0.76 V at slow_cold and 0.99 V at slow_hot. The copy mirror now sees a larger drain-voltage difference, so ib1 reads 10.3 to 10.6 uA instead of 10.0 to 10.2 uA.
+
+**Second harmonic at -85 dBc.** The bit pin's 50 fF load sat on the node that drives the DAC's p side, so that side switched with rise and fall delays unlike the n side's. The DAC error then grows with the number of bit transitions, whose density is an even function of the input, so it shows up as HD2. The comparator now drives the pin from its own buffer, with a matched dummy on the other latch output. The sine bench at tt on the schematic (four records, the same settings) gave 81.18 dB before, with bin 4 at -84.7 dBc, and 84.39 dB after, with bin 4 at -98.7 dBc. The ideal loop gives 84.5 dB on the same records.
+
+**Late decisions in the offset, testmode, tone and startup benches.** At the default trtol, two of the 20 offset samples at tt held a decision late, one by 196 ns, and their offsets moved by 5 to 10 mV when the sine bench's time-step settings were applied. Every whole-modulator bench now includes those settings and refuses a record with a decision more than 20 ns late. The offset at tt went from a sigma of 2.74 to 2.26 mV over the same 20 samples. Each bench now takes 1.7 to 1.9 times as many time points.
+
+**Offset margin, attempt 1.** OTA1's input offset reaches the input doubled, through the noise gain of 2. From the kit's mismatch coefficients the input pair gives 1.22 mV of OTA1 offset sigma (10.9 mV um over 160 um2, both devices), the fixed-load degeneration resistors about 0.7 mV (0.35 um strips, body and heads), and every other device under 0.2 mV. A DC deck of OTA1 held by a differential feedback transconductor gave a loop-referred sigma of 2.81, 2.73 and 2.93 mV at tt, slow_cold and fast_hot over 20 samples, against 4.1 mV from the loop bench at slow_cold. The difference came from the late decisions above, so this attempt changed the bench and not the circuit. The offset row's figures at every corner from the CI run named in the README are the record of this attempt. A larger input pair is the next step if the margin is not enough, because it sets three quarters of the variance.
