@@ -7,7 +7,7 @@ XMclka_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 XMclkb_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclkb_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* tail, 160 uA at Vgs = VDD so that regeneration is not starved at slow_cold
+* tail at Vgs = VDD, wide enough that regeneration is not starved at slow_cold
 XMtail tail clkd vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.3 nf=1 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
 
 * input pair, gm/ID 18 at 40 uA each, sized for offset

@@ -2,7 +2,7 @@
 .subckt summer x1p x1n x2p x2n sump sumn vss
 
 * Ra = 434k from x1 and Rb = 370k from x2 give a1/a2 = Rb/Ra = 0.85, the loop sweep's choice
-* Ra||Rb = 200k keeps the sum pole with the comparator input under 5 ns
+* Ra||Rb = 200k keeps the sum pole with the comparator input near 5 ns, a third of its 15 ns budget
 * each leg is four res_high_po strips so that their strip capacitance is spread along it
 XRa1p x1p ra1p vss sky130_fd_pr__res_high_po w=0.35 l=108
 XRa2p ra1p ra2p vss sky130_fd_pr__res_high_po w=0.35 l=108

@@ -15,8 +15,8 @@ XR1 s1 foot vss sky130_fd_pr__res_high_po w=1.41 l=9.64
 XMen foot enable vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * tap switches
-* Each is 260 ohm at the 5/8 tap at slow_cold. L = 0.3 keeps the off leakage at fast_hot near
-* 0.4 nA a switch with a pin at 0 V and the tap at vref.
+* Each is 260 ohm at the 5/8 tap at slow_cold. L = 0.3 keeps the off leakage at fast_hot
+* under 1 nA a pin (0.70 nA in the teststring bench) with a pin at 0 V and the tap at vref.
 XMposp inp selpos tap5 vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMposn inn selpos tap3 vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMnegp inp selneg tap3 vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16

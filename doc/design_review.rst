@@ -160,8 +160,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - D14
      - Comments disagreed with their own benches.
      - Minor
-     - Comments corrected where they were read (see ``doc/design_notes.md``).
-     - None, by reading.
+     - The comparator's tail comment no longer states a current, the teststring's states the 0.70 nA that its bench measures, and the summer's states a delay near 5 ns.
+     - None. The comments were compared with the bench figures by reading.
    * - D15
      - The Makefile listed ``crossings`` with no recipe.
      - Minor
