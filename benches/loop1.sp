@@ -1,15 +1,6 @@
 First integrator loop gain, Tian injection between the OTA1 outputs and the feedback side
 .include $ROOT/cells/integrator2.spice
-.include $ROOT/cells/summer.spice
-.include $ROOT/cells/comparator.spice
-.include $ROOT/top/wires.spice
-
-* supplies, reference and bias sinks
-Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
-Vref vref 0 {vref}
-Ib1 ib1 0 {ibias}
-Ib2 ib2 0 {ibias/4}
+.include $ROOT/benches/load.spice
 
 * The input sits at plus full scale against a static DAC at bit = 1, so the
 * virtual grounds carry no net current and both OTAs keep their operating point.
@@ -40,17 +31,8 @@ Gdc1n 0 xdut.vgn x1n x1p 50n
 Gdc2p 0 xint2.vgp x2p x2n 5u
 Gdc2n 0 xint2.vgn x2n x2p 5u
 
-* load as at the top level: second integrator, crossed summer, comparator in evaluation, wires
+* second integrator as load, the rest of the top level in load.spice
 Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
-Xsum x1n x1p x2p x2n sump sumn 0 summer
-Vdd3 vdd3 0 {vdd}
-Vclock clk 0 {vdd}
-Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
-Cpin pin 0 50f
-Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
-
-* A decided comparator, because the symmetric operating point leaves it metastable
-.nodeset v(xcmp.outn)=0
 
 * Saturation margins come from copies of OTA1's devices, biased through buffers
 * at the labelled nets, because extraction renumbers the cell's own devices.

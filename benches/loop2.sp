@@ -1,14 +1,5 @@
 Second integrator loop gain, Tian injection between the OTA2 outputs and the feedback side
-.include $ROOT/cells/summer.spice
-.include $ROOT/cells/comparator.spice
-.include $ROOT/top/wires.spice
-
-* supplies, reference and bias sinks
-Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
-Vref vref 0 {vref}
-Ib1 ib1 0 {ibias}
-Ib2 ib2 0 {ibias/4}
+.include $ROOT/benches/load.spice
 
 * The first integrator drives, with its input at plus full scale against a
 * static DAC at bit = 1, so its virtual grounds carry no net current.
@@ -43,17 +34,6 @@ Gdc1p 0 xint1.vgp x1p x1n 5u
 Gdc1n 0 xint1.vgn x1n x1p 5u
 Gdc2p 0 xdut.vgp x2p x2n 50n
 Gdc2n 0 xdut.vgn x2n x2p 50n
-
-* load as at the top level: crossed summer, comparator in evaluation, wires
-Xsum x1n x1p x2p x2n sump sumn 0 summer
-Vdd3 vdd3 0 {vdd}
-Vclock clk 0 {vdd}
-Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
-Cpin pin 0 50f
-Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
-
-* A decided comparator, because the symmetric operating point leaves it metastable
-.nodeset v(xcmp.outn)=0
 
 .control
 set num_threads=1

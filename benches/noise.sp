@@ -1,15 +1,6 @@
 First integrator input-referred noise, .noise estimate with the second integrator as load
 .include $ROOT/cells/integrator2.spice
-.include $ROOT/cells/summer.spice
-.include $ROOT/cells/comparator.spice
-.include $ROOT/top/wires.spice
-
-* supplies, reference and bias sinks
-Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
-Vref vref 0 {vref}
-Ib1 ib1 0 {ibias}
-Ib2 ib2 0 {ibias/4}
+.include $ROOT/benches/load.spice
 
 * static DAC at bit = 1 through the switch estimate, which is noisy
 Vdacp dacps 0 0
@@ -38,15 +29,8 @@ Rsn innb inn 1k noisy=0
 
 Xdut inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 
-* load as at the top level: second integrator, crossed summer, comparator in evaluation, wires
+* second integrator as load, the rest of the top level in load.spice
 Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
-Xsum x1n x1p x2p x2n sump sumn 0 summer
-Vdd3 vdd3 0 {vdd}
-Vclock clk 0 {vdd}
-Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
-Cpin pin 0 50f
-Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
-.nodeset v(xcmp.outn)=0
 
 * One Rin leg alone, four kit segments as drawn, to show that the poly makes its
 * thermal noise in .noise without naming a device inside the drawn cell
@@ -71,7 +55,11 @@ if operror > 50
 end
 
 * input-referred noise over the band
-noise v(x1p, x1n) vsig dec 50 20 10k 1000
+noise v(x1p, x1n) vsig dec 50 20 10k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let total = inoise_total*1e6
 echo "inoise_uvrms = $&total"
