@@ -156,7 +156,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - The offset was -13.1 / +11.3 mV at slow_cold against 15 mV.
      - Moderate
      - OTA1's input pair sets about three quarters of the offset variance (10.9 mV um over 160 um2, doubled by the noise gain), and the fixed-load degeneration resistors most of the rest. A DC deck of OTA1 gave a sigma of 2.7 to 2.9 mV at the input over 20 samples, where the loop bench had measured 4.1 mV. Late decisions in the offset bench (D5) are the likely cause of the difference.
-     - ``offset`` at every corner with the time-step settings of D5. The attempts are recorded in ``doc/design_notes.md``.
+     - ``offset`` at every corner with the time-step settings of D5, on the extracted integrator1: -8.68 / +8.29 mV at worst (fast_hot), inside the ±12 mV aimed at. The runs are recorded in ``doc/design_notes.md``.
    * - D14
      - Comments disagreed with their own benches.
      - Minor

@@ -67,3 +67,5 @@ Figures in this section are schematic simulations with `signoff sim`, at the cor
 **Late decisions in the offset, testmode, tone and startup benches.** At the default trtol, two of the 20 offset samples at tt held a decision late, one by 196 ns, and their offsets moved by 5 to 10 mV when the sine bench's time-step settings were applied. Every whole-modulator bench now includes those settings and refuses a record with a decision more than 20 ns late. The offset at tt went from a sigma of 2.74 to 2.26 mV over the same 20 samples. Each bench now takes 1.7 to 1.9 times as many time points.
 
 **Offset margin, attempt 1.** OTA1's input offset reaches the input doubled, through the noise gain of 2. From the kit's mismatch coefficients the input pair gives 1.22 mV of OTA1 offset sigma (10.9 mV um over 160 um2, both devices), the fixed-load degeneration resistors about 0.7 mV (0.35 um strips, body and heads), and every other device under 0.2 mV. A DC deck of OTA1 held by a differential feedback transconductor gave a loop-referred sigma of 2.81, 2.73 and 2.93 mV at tt, slow_cold and fast_hot over 20 samples, against 4.1 mV from the loop bench at slow_cold. The difference came from the late decisions above, so this attempt changed the bench and not the circuit. The offset row's figures at every corner from the CI run named in the README are the record of this attempt. A larger input pair is the next step if the margin is not enough, because it sets three quarters of the variance.
+
+**Offset margin, result.** `signoff sim signoff/natdsm.toml offset --corner tt,slow_cold,fast_hot` on the extracted integrator1 (every other block schematic), 20 mismatch samples a corner, gave mean - 3 sigma / mean + 3 sigma of -8.10 / +7.66 mV at tt, -8.18 / +7.87 mV at slow_cold and -8.68 / +8.29 mV at fast_hot. That is inside the ±12 mV aimed at, so the input pair was left as it is and no second attempt was needed. The -13.1 mV of the first version came from late decisions, not from the circuit.
