@@ -4,7 +4,7 @@ CONFIG := signoff/natdsm.toml
 GMID := build/gmid/pfet_01v8_lvt_fast_hot.pkl
 SIZERS := $(wildcard design/size_*.py)
 
-.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout layout-png
+.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout layout-png model pass-rule flow
 
 all: gmid sizes
 
@@ -56,6 +56,40 @@ $(LAYOUT_GDS): layout/integrator1.tcl cells/integrator1.spice
 
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/integrator1_layout.png
+
+# Real-number model (section: model)
+MODEL := build/model/natdsm_run
+MODEL_SOURCES := model/natdsm_model.sv model/natdsm_run.sv model/run.cpp
+
+# Loops stay rolled, because unrolled matrix products take Verilator minutes
+model: $(MODEL)
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --cc --exe --build -j 4 -O3 --unroll-count 1 --top-module natdsm_run \
+		-Mdir build/model/obj -o ../natdsm_run $(MODEL_SOURCES)
+
+# SNDR against input amplitude on the model, from the parameters that the model bench measures
+# at typical, or from SNDR_PARAMS with its SNDR_LABEL
+SNDR_PARAMS ?= build/signoff/natdsm.sim.model/spec/model/tt/params.txt
+SNDR_LABEL ?= parameters measured at tt
+.PHONY: sndr-plot
+sndr-plot: $(MODEL)
+	test -f $(SNDR_PARAMS) || signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) design/plot_sndr.py $(SNDR_PARAMS) doc/sndr_amplitude.png "$(SNDR_LABEL)"
+# end of section: model
+
+# Test logic and its pass rule (section: logic)
+# The model bench measures each corner's parameters, then the sweep writes doc/pass_rule.md
+PASS_RULE_MODEL := build/pass_rule/model
+pass-rule: build/requirements.stamp
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out $(PASS_RULE_MODEL)
+	$(PYTHON) design/pass_rule.py
+# end of section: logic
+
+# Test logic through the OpenROAD flow (section: flow)
+flow:
+	$(PYTHON) flow/run.py
+# end of section: flow
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
-"""Transistor SQNDR of four 1 kHz records run in parallel"""
+"""SQNDR of four 1 kHz records on transistors and on the model"""
+import math
 import os
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import bench, loop, measure, wave  # noqa: E402
+from natdsm import bench, loop, measure, model, params, wave  # noqa: E402
 
 ROOT = os.getcwd()
 START_CLOCK = 40
@@ -15,6 +16,17 @@ CLOCKS = 5120
 PHASES = [0.0, 90.0, 180.0, 270.0]
 SIGNAL_BIN = 2
 BAND_BIN = measure.band_bin(CLOCKS)
+
+# Stimulus of both: -6 dBFS differential, half on each side, through a source resistor a side
+AMPLITUDE = 0.45
+FREQUENCY = 1e3
+SOURCE_OHM = 1000.0
+SEED = 1
+
+# The deck's first rising clock edge, half a period in, is the model's clock 0. The first recorded
+# bit is sampled on the falling edge after START_CLOCK periods, so it was decided on rising edge
+# START_CLOCK - 1.
+FIRST = START_CLOCK - 1
 
 DECK = """natdsm 1 kHz record at {phase} degrees
 .include {header}
@@ -25,13 +37,13 @@ DECK = """natdsm 1 kHz record at {phase} degrees
 
 Xdut inp inn clk 0 0 vref ibias bit vdd vss natdsm
 
-* Differential 1 kHz sine of 0.45 V about VCMI
+* Differential sine about VCMI, half of it on each side
 Vcm cm 0 pwl(0 0 10u {{vref/2}})
 Esinep drivep cm sine 0 1
 Esinen driven cm sine 0 -1
-Vsine sine 0 sin(0 0.225 1k 0 0 {phase})
-Rsourcep drivep inp 1k
-Rsourcen driven inn 1k
+Vsine sine 0 sin(0 {amplitude} {frequency} 0 0 {phase})
+Rsourcep drivep inp {source}
+Rsourcen driven inn {source}
 Cpinp inp 0 2p
 Cpinn inn 0 2p
 Cbit bit 0 50f
@@ -53,7 +65,8 @@ def run(index, folder, supply):
     name = os.path.join(folder, f"sine{index}")
     stop = (START_CLOCK + CLOCKS + 2) * loop.PERIOD
     with open(name + ".sp", "w") as handle:
-        handle.write(DECK.format(phase=PHASES[index], header=os.environ["SIGNOFF_HEADER"],
+        handle.write(DECK.format(phase=PHASES[index], amplitude=f"{AMPLITUDE / 2:g}", frequency=f"{FREQUENCY:g}",
+                                 source=f"{SOURCE_OHM:g}", header=os.environ["SIGNOFF_HEADER"],
                                  netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stop=f"{stop:.6e}",
                                  out=name + ".txt"))
     with open(name + ".log", "w") as log:
@@ -72,17 +85,61 @@ def run(index, folder, supply):
     return measure.bits_at(time, bit, edges, supply), late
 
 
+def model_phase(phase):
+    """Phase of the model's sine at its clock 0 for a record at phase degrees
+
+    The model holds each clock's input over the period that follows the decision, so the sine is
+    taken at the middle of that period, one whole period after the deck's time zero.
+    """
+    return phase + 360.0 * FREQUENCY * loop.PERIOD
+
+
+def model_records(parameter_file, folder):
+    """Bits of the model over the four records, with the same stimulus, clocks and window"""
+    # Only a zero density in a copy of the parameter file turns the model's noise off, and the
+    # transistor devices are silent in transient, so both loops are noiseless
+    quiet = model.variant(parameter_file, os.path.join(folder, "params_quiet.txt"), "noise floor removed",
+                          noise_density_v_rthz=0.0)
+    period = params.read_parameters(quiet)["period_s"]
+    if not math.isclose(period, loop.PERIOD, rel_tol=1e-9):
+        raise model.ModelError(f"{parameter_file} has period_s = {period:.6g}, not the deck's {loop.PERIOD:.6g} s")
+
+    records = []
+    for index, phase in enumerate(PHASES):
+        print(f"sine: model record {index} at {phase:.0f} degrees", flush=True)
+        record = model.run(quiet, os.path.join(folder, f"model_sine{index}.txt"), FIRST + CLOCKS, "sine", seed=SEED,
+                           source_ohm=SOURCE_OHM, amplitude_v=AMPLITUDE, frequency_hz=FREQUENCY,
+                           phase_deg=model_phase(phase))
+        records.append(record.bits[FIRST:])
+    return records
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    # Run the four records at once, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=len(PHASES)) as pool:
-        results = list(pool.map(lambda index: run(index, folder, supply), range(len(PHASES))))
+    # Build the model first, so that a broken build stops the bench before the records start
+    model.build()
+
+    # Run the four records at once, one ngspice thread each, and the parameter decks one after
+    # another beside them
+    with ThreadPoolExecutor(max_workers=len(PHASES) + 1) as pool:
+        measured = pool.submit(params.measure, folder, 1)
+        futures = [pool.submit(run, index, folder, supply) for index in range(len(PHASES))]
+        results = [future.result() for future in futures]
+        measured.result()
     records = [bits for bits, _ in results]
     print(f"decision_max_ns = {max(late for _, late in results):.3f}")
     np.savetxt(os.path.join(folder, "bits.txt"), np.array(records).T, fmt="%d")
-    print(f"sqndr_db = {measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=records):.2f}")
+    transistors = measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=records)
+    print(f"sqndr_db = {transistors:.2f}", flush=True)
+
+    # Run the model on the same records
+    modelled = model_records(os.path.join(folder, params.FILE), folder)
+    np.savetxt(os.path.join(folder, "model_bits.txt"), np.array(modelled).T, fmt="%d")
+    estimate = measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=modelled)
+    print(f"model_sqndr_db = {estimate:.2f}")
+    print(f"sqndr_difference_db = {estimate - transistors:.2f}")
 
 
 if __name__ == "__main__":

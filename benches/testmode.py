@@ -1,32 +1,185 @@
-"""Test-mode counts from the testmode bench"""
+"""Test-mode counts on transistors and on the model"""
 import os
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import bench, measure  # noqa: E402
+from natdsm import bench, cosim, measure, model, params, testlogic, wave  # noqa: E402
+
+ROOT = os.getcwd()
+SYNC = 2
+WAIT = 32
+LENGTH = 256
+SEED = 1
+
+DECK = """natdsm test mode at +1/4 and -1/4 full scale
+.include {header}
+.include {netlist}
+.include {root}/benches/harness.spice
+.include {root}/benches/breakpoints.spice
+.include {root}/top/natdsm.spice
+
+Xdut inp inn clk test_en test_neg vref ibias bit vdd vss natdsm
+
+* Pins left open by the tester, with pin and probe capacitance
+Cpinp inp 0 2p
+Cpinn inn 0 2p
+
+* test_en 20 us after the supply reaches 90%, test_neg after the first count
+Ven en 0 pwl(0 0 29.2u 0 29.201u {{vdd}})
+Ren en test_en 1k
+Vneg neg 0 pwl(0 0 144.2u 0 144.201u {{vdd}})
+Rneg neg test_neg 1k
+
+* Load of the bit pin
+Cbit bit 0 50f
+
+{logic}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(bit) v(test_en) v(test_neg) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(count) v(done) v(pass)
+tran 1n 260u 0 20n
+wrdata {out} v(clk) v(bit) v(test_en) v(test_neg) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(count) v(done) v(pass)
+.endc
+.end
+"""
+
+
+def transistors(folder):
+    """Run the transistor record and return its waveforms by name"""
+    name = os.path.join(folder, "testmode")
+    library = cosim.build(os.path.join(folder, "cosim"))
+    with open(name + ".sp", "w") as handle:
+        handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                 root=ROOT, out=name + ".txt", logic=cosim.fragment(library)))
+    print("testmode: transistor record started", flush=True)
+    with open(name + ".log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    if result.returncode != 0:
+        raise measure.MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
+    with open(name + ".log") as log:
+        cosim.check_log(log.read())
+    names = ["time", "v(clk)", "v(bit)", "v(test_en)", "v(test_neg)",
+             "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(count)", "v(done)", "v(pass)"]
+    print("testmode: transistor record done", flush=True)
+    return dict(zip(names, wave.read(name + ".txt", names)))
+
+
+def windows(starts, length=LENGTH):
+    """Index ranges of the count windows"""
+    return [np.arange(start, start + length) for start in starts]
+
+
+def statistics(label, bits, x1, x2, modes=("pos", "neg")):
+    """Counts, longest runs, and rms and peak of x1 and x2 in mV, for each window"""
+    figures = {}
+    for mode, window_bits, window_x1, window_x2 in zip(modes, bits, x1, x2):
+        figures[f"{label}count_{mode}"] = int(np.sum(window_bits))
+        figures[f"{label}run_{mode}"] = measure.longest_run(window_bits, 1 if mode == "pos" else 0)
+        for name, values in (("x1", window_x1), ("x2", window_x2)):
+            figures[f"{label}{name}_rms_{mode}_mv"] = 1e3 * float(np.sqrt(np.mean(np.square(values))))
+            figures[f"{label}{name}_peak_{mode}_mv"] = 1e3 * float(np.max(np.abs(values)))
+    return figures
+
+
+def judged_runs(label, bits):
+    """Runs of three or more of the majority bit in the clocks that the logic judges after each start"""
+    return {f"{label}runs_{mode}": testlogic.majority_runs(window, 1 if mode == "pos" else 0)
+            for mode, window in zip(("pos", "neg"), bits)}
+
+
+def logic_figures(record, events, supply):
+    """count, done and pass of the test logic at the end of each polarity"""
+    time = record["time"]
+    figures = {}
+    for mode, instant in (("pos", events[1]), ("neg", time[-1])):
+        index = min(np.searchsorted(time, instant), time.size - 1)
+        figures[f"logic_count_{mode}"] = int(round(float(record["v(count)"][index])))
+        for name in ("done", "pass"):
+            figures[f"logic_{name}_{mode}"] = int(record[f"v({name})"][index] > supply / 2)
+    return figures
+
+
+def transistor_figures(record, supply):
+    """Figures of the transistor record, and the index of the first falling edge after each mode change"""
+    time, clock, bit = record["time"], record["v(clk)"], record["v(bit)"]
+
+    # Find the two mode changes on the pins
+    enable_rise = measure.crossings(time, record["v(test_en)"], supply / 2, rising=True)
+    negative_rise = measure.crossings(time, record["v(test_neg)"], supply / 2, rising=True)
+    if enable_rise.size != 1 or negative_rise.size != 1:
+        raise measure.MeasurementError("expected one rise of test_en and one of test_neg")
+    events = [enable_rise[0], negative_rise[0]]
+
+    # Count as the test logic does, on the falling edges
+    falling = measure.crossings(time, clock, supply / 2, rising=False)
+    entries = [measure.window_start(falling, event, sync=0, wait=0) for event in events]
+    bits = measure.test_windows(time, clock, bit, events, supply, SYNC, WAIT, LENGTH)
+    late = bench.refuse_late_decisions(time, clock, bit, supply, events[0], label="testmode")
+
+    # Sample x1 and x2 in the model's signs at the rising edge that decides each counted bit
+    rising = measure.crossings(time, clock, supply / 2, rising=True)
+    deciding = np.searchsorted(rising, falling) - 1
+    spans = windows([entry + SYNC + WAIT for entry in entries])
+    if deciding[spans[0][0]] < 0:
+        raise measure.MeasurementError("a counted bit has no rising clock edge before it")
+    x1 = record["v(xdut.x1n)"] - record["v(xdut.x1p)"]
+    x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
+    instants = [rising[deciding[span]] for span in spans]
+    figures = statistics("", bits, [np.interp(t, time, x1) for t in instants],
+                         [np.interp(t, time, x2) for t in instants])
+    figures["decision_max_ns"] = late
+
+    # Add the dead-integrator statistic and the logic's own verdict
+    judged = measure.test_windows(time, clock, bit, events, supply, SYNC + 1, 0, WAIT + LENGTH - 1)
+    figures.update(judged_runs("", judged))
+    figures.update(logic_figures(record, events, supply))
+    for mode in ("pos", "neg"):
+        figures[f"logic_count_error_{mode}"] = abs(figures[f"logic_count_{mode}"] - figures[f"count_{mode}"])
+    return figures, entries
+
+
+def model_figures(parameter_file, folder, entries):
+    """Figures of the model with the same entry clocks and count windows"""
+    spans = windows([entry + SYNC + WAIT for entry in entries])
+    record = model.run(parameter_file, os.path.join(folder, "model_testmode.txt"), spans[-1][-1] + 1, "test",
+                       seed=SEED, test_en_clock=entries[0] + 1, test_neg_clock=entries[1] + 1)
+    figures = statistics("model_", [record.bits[span] for span in spans], [record.x1[span] for span in spans],
+                         [record.x2[span] for span in spans])
+    judged = [record.bits[entry + SYNC + 1:entry + SYNC + WAIT + LENGTH] for entry in entries]
+    figures.update(judged_runs("model_", judged))
+    return figures
+
+
+def report(figures):
+    """Print figures as name = value"""
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def main():
+    folder = os.environ["SIGNOFF_DIR"]
     supply, _ = bench.conditions()
-    time, clock, bit, enable, negative = bench.read(
-        "testmode.txt", ["time", "v(clk)", "v(bit)", "v(test_en)", "v(test_neg)"])
 
-    # Find the two mode changes on the pins
-    enable_rise = measure.crossings(time, enable, supply / 2, rising=True)
-    negative_rise = measure.crossings(time, negative, supply / 2, rising=True)
-    if enable_rise.size != 1 or negative_rise.size != 1:
-        raise measure.MeasurementError("expected one rise of test_en and one of test_neg")
+    # Build the model, then run the transistor record beside the parameter decks, four simulations at once
+    model.build()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        record = pool.submit(transistors, folder)
+        measured = pool.submit(params.measure, folder, 3)
+        record, _ = record.result(), measured.result()
+    figures, entries = transistor_figures(record, supply)
+    report(figures)
 
-    # Count as the test logic does
-    window_pos, window_neg = measure.test_windows(time, clock, bit, [enable_rise[0], negative_rise[0]], supply)
-    late = bench.refuse_late_decisions(time, clock, bit, supply, enable_rise[0], label="testmode")
-    print(f"count_pos = {int(window_pos.sum())}")
-    print(f"count_neg = {int(window_neg.sum())}")
-
-    # Report the run check: longest run of ones at +1/4 and of zeros at -1/4
-    print(f"run_pos = {measure.longest_run(window_pos, 1)}")
-    print(f"run_neg = {measure.longest_run(window_neg, 0)}")
-    print(f"decision_max_ns = {late:.3f}")
+    # Run the model through the same windows
+    modelled = model_figures(os.path.join(folder, params.FILE), folder, entries)
+    for mode in ("pos", "neg"):
+        modelled[f"model_error_{mode}"] = abs(modelled[f"model_count_{mode}"] - figures[f"count_{mode}"])
+    report(modelled)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,88 @@
+// Test logic around the loop model
+
+module logic_top (
+    input logic clk
+);
+
+    logic test_en, test_neg, model_bit, script_bit, bit_in, scripted;
+    logic [8:0] count;
+    logic done, pass;
+    real vin, x1, x2;
+
+    natdsm_model model (
+        .clk,
+        .test_en,
+        .test_neg,
+        .vin,
+        .bit_out(model_bit),
+        .x1,
+        .x2
+    );
+
+    testcount logic_under_test (
+        .clk,
+        .test_en,
+        .test_neg,
+        .bit_in,
+        .count,
+        .done,
+        .pass
+    );
+
+    assign bit_in = scripted ? script_bit : model_bit;
+
+    string stimulus_path, out_path;
+    int stimulus, out, clock, fields, enable_value, negative_value, script_value;
+    real level;
+    bit ended;
+
+    // Read one clock of stimulus: test_en test_neg vin bit, where bit -1 takes the model's
+    function automatic void next_line();
+        fields = $fscanf(stimulus, "%d %d %f %d\n", enable_value, negative_value, level, script_value);
+        if (fields <= 0 && $feof(stimulus)) begin
+            ended = 1'b1;
+            $fclose(out);
+            $finish;
+            return;
+        end
+        if (fields != 4) $fatal(1, "logic_top: %s line %0d is not four fields", stimulus_path, clock + 1);
+        if (script_value < -1 || script_value > 1 || enable_value < 0 || enable_value > 1
+            || negative_value < 0 || negative_value > 1)
+            $fatal(1, "logic_top: %s line %0d holds a value out of range", stimulus_path, clock + 1);
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("stimulus=%s", stimulus_path)) $fatal(1, "logic_top: +stimulus=FILE is required");
+        if (!$value$plusargs("out=%s", out_path)) $fatal(1, "logic_top: +out=FILE is required");
+        stimulus = $fopen(stimulus_path, "r");
+        if (stimulus == 0) $fatal(1, "logic_top: cannot open %s", stimulus_path);
+        out = $fopen(out_path, "w");
+        if (out == 0) $fatal(1, "logic_top: cannot write %s", out_path);
+        $fwrite(out, "clock bit count done pass x1 x2\n");
+        clock = 0;
+        next_line();
+        test_en = enable_value[0];
+        test_neg = negative_value[0];
+        vin = level;
+        scripted = script_value >= 0;
+        script_bit = 1'b0;
+    end
+
+    // Write the bit decided on the last rising edge and the logic's outputs after it sampled that bit
+    always @(posedge clk) begin
+        if (clock > 0 && !ended)
+            $fwrite(out, "%0d %0d %0d %0d %0d %.6e %.6e\n", clock - 1, bit_in, count, done, pass, x1, x2);
+        script_bit <= script_value == 1;
+    end
+
+    // Change the pins just after the falling edge, as a tester does
+    always @(negedge clk) begin
+        clock <= clock + 1;
+        if (!ended) next_line();
+        test_en <= enable_value[0];
+        test_neg <= negative_value[0];
+        vin <= level;
+        scripted <= script_value >= 0;
+    end
+
+endmodule

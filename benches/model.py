@@ -1,0 +1,44 @@
+"""SNDR of the real-number model with the parameters of the corner"""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from natdsm import model, params  # noqa: E402
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+
+    # Build the model, then measure every block at the corner, which prints the parameter file
+    model.build()
+    params.measure(folder)
+    noisy = os.path.join(folder, params.FILE)
+
+    # The same file without the noise floor gives the SQNR
+    quiet = model.variant(noisy, os.path.join(folder, "params_quiet.txt"), "noise floor removed",
+                          noise_density_v_rthz=0.0)
+
+    # Run both records at once
+    period = params.read_parameters(noisy)["period_s"]
+    print(f"model: {model.AMPLITUDE:g} V sine, {model.CYCLES} cycles in {model.RECORD} clocks "
+          f"({model.CYCLES / (model.RECORD * period):.2f} Hz) after {model.SETTLE}, "
+          f"source {model.SOURCE_OHM:g} ohm a side, seed {model.SEED}", flush=True)
+    runs = {"noisy": noisy, "quiet": quiet}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(model.sine, path, os.path.join(folder, f"model_{name}.txt"))
+                   for name, path in runs.items()}
+        records = {name: future.result() for name, future in futures.items()}
+
+    # Swing per side over the record, and the figures
+    record = records["noisy"]
+    print(f"x1_peak_v = {np.max(np.abs(record.x1[-model.RECORD:])) / 2:.4f}")
+    print(f"x2_peak_v = {np.max(np.abs(record.x2[-model.RECORD:])) / 2:.4f}")
+    print(f"sqnr_db = {model.sndr_db(records['quiet'].bits):.2f}")
+    print(f"sndr_db = {model.sndr_db(record.bits):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,134 @@
+"""Real-number loop model in Verilator"""
+import fcntl
+import math
+import os
+import subprocess
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure, params
+from .measure import MeasurementError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXECUTABLE = os.path.join(ROOT, "build", "model", "natdsm_run")
+HEADER = ["bit", "x1", "x2"]
+
+# Sine record of the model bench: -6 dBFS, 25 cycles in 2^16 clocks (976.6 Hz, the coherent
+# frequency nearest 1 kHz with an odd count), after clocks that let the loop settle
+RECORD = 65536
+SETTLE = 1024
+CYCLES = 25
+AMPLITUDE = 0.45
+SOURCE_OHM = 1000.0
+SEED = 1
+
+
+class ModelError(MeasurementError):
+    """A model build or run that failed, or its output that does not read"""
+
+
+@dataclass
+class Record:
+    bits: np.ndarray
+    x1: np.ndarray
+    x2: np.ndarray
+
+
+def build():
+    """Make the model executable, one build at a time, and return its path"""
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "model.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+        except OSError as error:
+            raise ModelError(f"cannot run make: {error}") from error
+    if result.returncode != 0:
+        raise ModelError(f"make model failed: {(result.stdout + result.stderr).strip()[-600:]}")
+    if not os.access(EXECUTABLE, os.X_OK):
+        raise ModelError(f"make model left no executable at {EXECUTABLE}")
+    return EXECUTABLE
+
+
+def read(path, clocks):
+    """Bits and integrator outputs of a run, one row a clock; exactly clocks rows"""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if header != HEADER:
+        raise ModelError(f"{path} does not start with the header {' '.join(HEADER)}")
+    if len(rows) != clocks:
+        raise ModelError(f"{path} holds {len(rows)} of {clocks} clocks")
+    if any(len(row) != 3 for row in rows):
+        raise ModelError(f"{path} has a row without three columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ModelError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path} holds a value that is not finite")
+    if not np.all((table[:, 0] == 0) | (table[:, 0] == 1)):
+        raise ModelError(f"{path} holds a bit other than 0 or 1")
+    return Record(table[:, 0].astype(int), table[:, 1], table[:, 2])
+
+
+def run(parameters, out, clocks, mode, seed=SEED, source_ohm=SOURCE_OHM, **settings):
+    """Run the model in mode sine, dc or test and return its record
+
+    settings are the mode's own: amplitude_v, frequency_hz and phase_deg (at clock 0), level_v, or
+    test_en_clock and test_neg_clock.
+    """
+    if not os.access(EXECUTABLE, os.X_OK):
+        raise ModelError(f"no model executable at {EXECUTABLE}; run make model")
+    if os.path.exists(out):
+        os.remove(out)
+    command = [EXECUTABLE, f"+params={parameters}", f"+seed={seed}", f"+source_ohm={source_ohm:.12g}",
+               f"+mode={mode}", f"+clocks={clocks}", f"+out={out}"]
+    command += [f"+{name}={value:.12g}" for name, value in settings.items()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"model run failed with code {result.returncode}: "
+                         f"{(result.stdout + result.stderr).strip()[-600:]}")
+    return read(out, clocks)
+
+
+def sine(parameters, out, amplitude=AMPLITUDE, cycles=CYCLES, record=RECORD, settle=SETTLE, phase=0.0, **options):
+    """Run a sine of cycles whole periods in the last record clocks, after settle clocks, from phase
+    degrees at the first clock"""
+    period = params.read_parameters(parameters)["period_s"]
+    return run(parameters, out, settle + record, "sine", amplitude_v=amplitude,
+               frequency_hz=cycles / (record * period), phase_deg=phase, **options)
+
+
+def sndr_db_levels(levels, cycles=CYCLES, record=RECORD):
+    """SNDR of the last record levels: Hann window, the sine's three bins, band to bin record/(2·128)"""
+    array = np.asarray(levels, dtype=float)
+    if array.ndim != 1 or array.size < record:
+        raise MeasurementError(f"{array.size} levels are fewer than a record of {record}")
+    return measure.sqndr_db_levels([array[-record:]], cycles, measure.band_bin(record))
+
+
+def sndr_db(bits, cycles=CYCLES, record=RECORD):
+    """SNDR of the last record bits of a bitstream"""
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size < record:
+        raise MeasurementError(f"{array.size} bits are fewer than a record of {record}")
+    return measure.sqndr_db(array[-record:], cycles, measure.band_bin(record))
+
+
+def variant(source, target, comment, **changes):
+    """Copy a parameter file with some values changed"""
+    values = params.read_parameters(source)
+    for name, value in changes.items():
+        if name not in values:
+            raise ModelError(f"{source} has no parameter {name}")
+        if not math.isfinite(value):
+            raise ModelError(f"{name} = {value} is not finite")
+        values[name] = value
+    with open(target, "w") as handle:
+        handle.write(params.format_parameters(values, [f"{os.path.basename(source)}, {comment}"]))
+    return target
