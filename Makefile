@@ -4,7 +4,7 @@ CONFIG := signoff/natdsm.toml
 GMID := build/gmid/pfet_01v8_lvt_fast_hot.pkl
 SIZERS := $(wildcard design/size_*.py)
 
-.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout layout-png model pass-rule flow
+.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout layout-png noise-plot model pass-rule flow
 
 all: gmid sizes
 
@@ -56,6 +56,13 @@ $(LAYOUT_GDS): layout/integrator1.tcl cells/integrator1.spice
 
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/integrator1_layout.png
+
+# Input noise density at tt and 125 C, a .noise estimate on the extracted integrator1
+NOISE_RUN := build/signoff/noise_plot
+noise-plot: build/requirements.stamp $(LAYOUT_GDS)
+	signoff sim $(CONFIG) noise --corner tt --out $(NOISE_RUN)
+	$(PYTHON) design/plot_noise.py $(NOISE_RUN)/spec/noise/tt_temp_125/noise_density.txt doc/noise_density.png \
+		"tt at 125 C, extracted integrator1"
 
 # Real-number model (section: model)
 MODEL := build/model/natdsm_run

@@ -60,15 +60,19 @@ wrdata {out} v(clk) v(bit)
 """
 
 
+def deck(index, out):
+    """Text of record index's deck, which writes its waveforms to out"""
+    stop = (START_CLOCK + CLOCKS + 2) * loop.PERIOD
+    return DECK.format(phase=PHASES[index], amplitude=f"{AMPLITUDE / 2:g}", frequency=f"{FREQUENCY:g}",
+                       source=f"{SOURCE_OHM:g}", header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stop=f"{stop:.6e}", out=out)
+
+
 def run(index, folder, supply):
     """Simulate one record and return its bits"""
     name = os.path.join(folder, f"sine{index}")
-    stop = (START_CLOCK + CLOCKS + 2) * loop.PERIOD
     with open(name + ".sp", "w") as handle:
-        handle.write(DECK.format(phase=PHASES[index], amplitude=f"{AMPLITUDE / 2:g}", frequency=f"{FREQUENCY:g}",
-                                 source=f"{SOURCE_OHM:g}", header=os.environ["SIGNOFF_HEADER"],
-                                 netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stop=f"{stop:.6e}",
-                                 out=name + ".txt"))
+        handle.write(deck(index, name + ".txt"))
     with open(name + ".log", "w") as log:
         result = subprocess.run(["ngspice", "-b", name + ".sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
     if result.returncode != 0:
@@ -96,6 +100,9 @@ def model_phase(phase):
 
 def model_records(parameter_file, folder):
     """Bits of the model over the four records, with the same stimulus, clocks and window"""
+    if not os.path.isfile(parameter_file):
+        raise model.ModelError(f"no parameter file at {parameter_file}")
+
     # Only a zero density in a copy of the parameter file turns the model's noise off, and the
     # transistor devices are silent in transient, so both loops are noiseless
     quiet = model.variant(parameter_file, os.path.join(folder, "params_quiet.txt"), "noise floor removed",

@@ -34,7 +34,7 @@ def write(path, lines):
 def test_ideal_case_matches_python_loop(tmp_path):
     clocks, amplitude, frequency = 1500, 0.45, 5e3
     record = model.run(IDEAL, str(tmp_path / "ideal.txt"), clocks, "sine", source_ohm=0.0,
-                       amplitude_v=amplitude, frequency_hz=frequency)
+                       amplitude_v=amplitude, frequency_hz=frequency, phase_deg=0.0)
     u = amplitude * np.sin(2 * np.pi * frequency * np.arange(clocks) * loop.PERIOD)
     print(f"model: {clocks} clocks of the ideal case against the Python loop", flush=True)
     bits, peak1, peak2 = loop.simulate(u, loop.TAU, loop.TAU, loop.RATIO, 0.05 * loop.PERIOD, loop.CLIP)
@@ -42,6 +42,23 @@ def test_ideal_case_matches_python_loop(tmp_path):
     mismatches = np.nonzero(record.bits != bits[0])[0]
     assert mismatches.size == 0, f"first differing bit at clock {mismatches[0]}"
     assert 0.35 < record.bits.mean() < 0.65
+
+
+@pytest.mark.parametrize("phase", [90.0, 200.0])
+def test_sine_phase_in_degrees_matches_python_loop(tmp_path, phase):
+    clocks, amplitude, frequency = 1500, 0.45, 5e3
+    record = model.run(IDEAL, str(tmp_path / "ideal.txt"), clocks, "sine", source_ohm=0.0,
+                       amplitude_v=amplitude, frequency_hz=frequency, phase_deg=phase)
+    u = amplitude * np.sin(2 * np.pi * frequency * np.arange(clocks) * loop.PERIOD + np.radians(phase))
+    print(f"model: sine at {phase:.0f} degrees against the Python loop", flush=True)
+    bits = loop.simulate(u, loop.TAU, loop.TAU, loop.RATIO, 0.05 * loop.PERIOD, loop.CLIP)[0][0]
+    mismatches = np.nonzero(record.bits != bits)[0]
+    assert mismatches.size == 0, f"first differing bit at clock {mismatches[0]}"
+
+    # The same sine from phase 0 gives other bits, so the phase is not ignored
+    other = model.run(IDEAL, str(tmp_path / "zero.txt"), clocks, "sine", source_ohm=0.0,
+                      amplitude_v=amplitude, frequency_hz=frequency, phase_deg=0.0)
+    assert np.count_nonzero(other.bits != bits) > 100
 
 
 # Ones density at DC
@@ -145,6 +162,21 @@ def test_missing_or_garbled_setting_fails(tmp_path, argument):
     for variant in (dropped, garbled):
         result = subprocess.run(variant, capture_output=True, text=True)
         assert result.returncode != 0, " ".join(variant)
+
+
+@pytest.mark.parametrize("argument", ["+phase_deg=", "+amplitude_v=", "+frequency_hz="])
+def test_missing_or_garbled_sine_setting_fails(tmp_path, argument):
+    import subprocess
+    out = tmp_path / "out.txt"
+    command = [model.EXECUTABLE, f"+params={TYPICAL}", "+seed=1", "+source_ohm=1000", "+mode=sine",
+               "+amplitude_v=0.45", "+frequency_hz=1000", "+phase_deg=90", "+clocks=10", f"+out={out}"]
+    assert subprocess.run(command, capture_output=True, text=True).returncode == 0
+    dropped = [word for word in command if not word.startswith(argument)]
+    garbled = [word + "x" if word.startswith(argument) else word for word in command]
+    for variant in (dropped, garbled):
+        result = subprocess.run(variant, capture_output=True, text=True)
+        assert result.returncode != 0, " ".join(variant)
+        assert argument.strip("+=") in result.stdout + result.stderr
 
 
 # Output file

@@ -69,3 +69,19 @@ Figures in this section are schematic simulations with `signoff sim`, at the cor
 **Offset margin, attempt 1.** OTA1's input offset reaches the input doubled, through the noise gain of 2. From the kit's mismatch coefficients the input pair gives 1.22 mV of OTA1 offset sigma (10.9 mV um over 160 um2, both devices), the fixed-load degeneration resistors about 0.7 mV (0.35 um strips, body and heads), and every other device under 0.2 mV. A DC deck of OTA1 held by a differential feedback transconductor gave a loop-referred sigma of 2.81, 2.73 and 2.93 mV at tt, slow_cold and fast_hot over 20 samples, against 4.1 mV from the loop bench at slow_cold. The difference came from the late decisions above, so this attempt changed the bench and not the circuit. The offset row's figures at every corner from the CI run named in the README are the record of this attempt. A larger input pair is the next step if the margin is not enough, because it sets three quarters of the variance.
 
 **Offset margin, result.** `signoff sim signoff/natdsm.toml offset --corner tt,slow_cold,fast_hot` on the extracted integrator1 (every other block schematic), 20 mismatch samples a corner, gave mean - 3 sigma / mean + 3 sigma of -8.10 / +7.66 mV at tt, -8.18 / +7.87 mV at slow_cold and -8.68 / +8.29 mV at fast_hot. That is inside the ±12 mV aimed at, so the input pair was left as it is and no second attempt was needed. The -13.1 mV of the first version came from late decisions, not from the circuit.
+
+## Model and test logic
+
+**Verilator build time.** The model advances each sub-step by one matrix exponential of the loop, and with Verilator's default loop unrolling the build took 6.5 to 7.7 minutes. `--unroll-count 1` (and `--unroll-stmts 1` for the logic bench) keeps the loops rolled, and the build takes 13 to 35 s.
+
+**Noise spectrum of one point.** The noise bench's `noise ... dec 50 20 10k 1000` kept a single point in its spectrum plot, because ngspice stores only the last point when a points-per-summary value is given. The spectrum run now leaves it out. inoise_uvrms was unchanged (19.246 uVrms at tt, 125 C, .noise estimate on the extracted integrator1).
+
+**The pass rule does not separate good dies from a dead x2.** A run of three of the majority bit was the first rule. The model sweep in `doc/pass_rule.md` (`make pass-rule`, parameters measured at each corner on the extracted integrator1, tau x0.73 to x1.24, delay to 30% T, offset ±15 mV, seeded entry states) then gave these attempts:
+
+| attempt | statistic | result |
+|---|---|---|
+| 1 | runs of three or more of the majority bit in the 256-clock window, at least one | 0.4% of good dies fail, 15% of dead-x2 and 59% of half-gain dies pass (ideal loop) |
+| 2 | the same over the 287 clocks of the wait and window | 0.1 to 0.3% of good dies fail; 27 to 30% of dead-x2 and 72% of half-gain dies pass (model); margins -1, -34 to -44 and -46 runs |
+| 3 | runs of four, adjacent minority pairs, the range of the running count error, the count excess in the step response inside the wait | runs of four fail 32% of good dies; the others did no better than attempt 2 |
+
+The cause is in the loop, not in the statistic. At a DC input of ±1/4 a second-order loop can settle into the evenly spread 8-clock pattern of a first-order loop, with x2 holding only the comparator threshold. With no offset, 0.9% of good dies on the ideal loop repeat that pattern over all 287 judged bits, so they give exactly the bits of a die with a dead x2, and no statistic of the bits can tell them apart. At the excess delay measured on transistors no dead x2 passed attempt 2, but at 20 to 30% T a first-order loop makes runs of three as well. Attempt 2 is kept in `rtl/testcount.sv` as the best rule found, and the item stays on the pending list with these margins.
