@@ -179,6 +179,12 @@ def main():
     modelled = model_figures(os.path.join(folder, params.FILE), folder, entries)
     for mode in ("pos", "neg"):
         modelled[f"model_error_{mode}"] = abs(modelled[f"model_count_{mode}"] - figures[f"count_{mode}"])
+
+    # Compare the integrators' rms over both windows, which a wrong tau moves and a count does not
+    for name in ("x1", "x2"):
+        transistor = sum(figures[f"{name}_rms_{mode}_mv"] for mode in ("pos", "neg"))
+        modelled[f"{name}_rms_error_pct"] = 100 * abs(
+            sum(modelled[f"model_{name}_rms_{mode}_mv"] for mode in ("pos", "neg")) / transistor - 1)
     report(modelled)
 
 

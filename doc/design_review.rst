@@ -105,8 +105,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - D3
      - The run-of-three check has no margin on a good die.
      - Serious
-     - The statistic and its threshold are chosen on the model.
-     - Waits for the model and the test logic (``testcount`` in ``signoff/pending``).
+     - The statistic and its threshold are chosen on the model. The best rule found, at least one run of three of the majority bit in the 287 judged clocks, still fails 0.1 to 0.3% of good dies and passes 27 to 30% of dead-x2 dies in the sweep, because a good die can settle into the first-order loop's own pattern. The item stays open.
+     - ``make pass-rule`` writes ``doc/pass_rule.md`` (model sweep at every corner); three attempts are in ``doc/design_notes.md``; ``testcount`` in ``signoff/pending``.
    * - D4
      - At slow_hot OTA2's CMFB tail had 36 mV of saturation margin and both crossovers sat near 8 MHz, because Cc was sized at fast_hot.
      - Serious
@@ -180,18 +180,18 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - E2
      - The testmode bench cannot get the model's parameters.
      - Serious
-     - One parameter script, shared by the model, testmode and sine benches.
-     - Waits for the model (``model`` in ``signoff/pending``).
+     - One parameter script, ``natdsm/params.py``, that measures every parameter through the blocks' ports in four ngspice runs, shared by the model and testmode benches.
+     - ``model`` and ``testmode`` print the parameter file at every corner; ``tests/test_params.py``.
    * - E3
      - The pass rule is never judged on transistors.
      - Serious
-     - Rows on pass and on the statistic's margin in the transistor testmode run, and a dead-x2 fault aimed at the pass row.
-     - Waits for the test logic (``testcount`` in ``signoff/pending``).
+     - testcount runs through d_cosim in the transistor testmode bench. Rows hold pass at 1 for both polarities, done, and the logic's count against the waveform's, at every corner, and the fault ``ib2_open_pass`` is aimed at the pass row. No row holds the statistic's margin, because the rule has none (D3).
+     - ``testmode`` at every corner; fault ``ib2_open_pass``.
    * - E4
      - The count agreement cannot fail for anything that sets SNDR.
      - Serious
-     - The model is compared on x1 and x2 rms and peak and on the model's SQNDR on the sine records.
-     - Waits for the model (``model`` in ``signoff/pending``).
+     - testmode runs the model on the same windows and prints the count errors (rows ``model_agreement_pos`` and ``_neg``) and x1 and x2 rms and peak on both. The sine bench is to run the model on its four records.
+     - ``testmode`` at every corner; the sine comparison is ``model`` in ``signoff/pending``.
    * - E5
      - CI time is set by the longest record, not the row order.
      - Serious
