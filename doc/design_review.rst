@@ -190,8 +190,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - E4
      - The count agreement cannot fail for anything that sets SNDR.
      - Serious
-     - testmode runs the model on the same windows and prints the count errors (rows ``model_agreement_pos`` and ``_neg``) and x1 and x2 rms and peak on both. The sine bench is to run the model on its four records.
-     - ``testmode`` at every corner; the sine comparison is ``model`` in ``signoff/pending``.
+     - testmode runs the model on the same windows and prints the count errors (rows ``model_agreement_pos`` and ``_neg``) and x1 and x2 rms and peak on both, with project rows on the rms differences. The sine bench runs the model on its four records with the same stimulus and prints both SQNDRs.
+     - ``testmode`` at every corner; ``sine`` at tt (row ``sine_model_agreement``).
    * - E5
      - CI time is set by the longest record, not the row order.
      - Serious

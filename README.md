@@ -44,8 +44,11 @@ The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, wi
 | ibias | out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
 | bit | out | bitstream, ones density (1 + vin / 0.9 V) / 2, valid at the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
+| count[8:0] | out | test logic: ones counted in the last test window |
+| done | out | test logic: the window has been counted |
+| pass | out | test logic: the count lies in its window and the second-integrator check holds |
 
-The test logic (count, done and pass) is not built yet.
+The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd, clocked by clk and fed by bit, test_en and test_neg.
 
 ## Results
 
@@ -112,13 +115,16 @@ The whole CI run took 30.2 minutes on this machine's 8 cores, 11 seconds over th
 
 In test mode the string draws 45 uA from VREF and its taps, ±0.225 V differential about 0.45 V, drive the input resistors through switches, so the test covers the same path as a customer's input. The tester leaves inp and inn open. The ideal counts are 160 and 96 ones of 256, and the window is ±6 counts.
 
-The test logic, still to be written, must follow these rules. test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks, and then asserts done. pass is set only when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the counted bits hold a run of three ones (test_neg = 0) or three zeros (test_neg = 1), which an ideal first-order loop, as with a dead second integrator, never makes at ±1/4. One polarity takes 290 clocks including the synchroniser. The tester must raise test_en at least 20 us after VDD reaches 90%, and must wait four clocks after changing test_neg before it polls done.
+test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks, and then asserts done, 290 clocks after the pin change. pass is set when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the 287 judged clocks (the wait and the window) hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). The tester must raise test_en at least 20 us after VDD reaches 90%, and must wait four clocks after changing test_neg before it polls done.
+
+The second-integrator check has no margin. A second-order loop at a DC input can settle into the evenly spread pattern of a first-order loop, and then gives the bits of a die whose second integrator is dead. `doc/pass_rule.md` has the model sweep (0.1 to 0.3% of good dies fail, and a dead x2 passes once the excess delay reaches 20% of a period), and `doc/design_notes.md` the three rules tried.
 
 ## Using the project
 
 You need the following on the machine:
 - `signoff`, the project's sign-off command. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`, with Magic, netgen and KLayout for the drawn integrator1.
+- Verilator 5 for the real-number model and the test logic, Icarus Verilog for the logic's reset test, and Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for the logic's flow.
 - Python 3.11 with the packages in `requirements.txt`. The project imports numpy, scipy, matplotlib, pytest, pydsm (delta-sigma simulation, used to cross-check the ideal loop) and pygmid (gm/ID look-ups). pydsm builds only with Debian's libopenblas-dev installed.
 
 `.ci/run` installs all of these that a fresh machine lacks, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
@@ -131,13 +137,15 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (integrator1's GDS in `build/gds`, drawn by `layout/integrator1.tcl` with Magic's device generators), `make layout-png` (`doc/integrator1_layout.png`) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (integrator1's GDS in `build/gds`, drawn by `layout/integrator1.tcl` with Magic's device generators), `make layout-png` (`doc/integrator1_layout.png`), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
 
 ## Documents
 
 | file | contents |
 |---|---|
+| doc/datasheet.md | the datasheet: pins, operating conditions, electrical characteristics over the corners, test procedure, model parameters and plots |
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
 | doc/design_notes.md | design failures met, with cause and fix |
 | doc/loop_sweep.md | the a1/a2 sweep of the ideal loop (generated) |
 | doc/crossings.md | the block benches at the crossings slow_hot and fast_cold (generated) |
+| doc/pass_rule.md | the model sweep that sets the test logic's pass rule (generated) |
