@@ -52,64 +52,69 @@ The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd,
 
 ## Results
 
-Every figure below comes from the transistor schematic, with every block as transistors and nothing ideal in the loop, in one CI run: `.ci/run` in a clean clone of commit d64d914 on 23 December 2026, which ended SIGNOFF OPEN with all of its open rows on the pending list. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The noise row is a .noise estimate, taken at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. The project's own rows follow the specification's, and stretch rows are left out. The rows that are not yet met or not yet built are in `signoff/pending`.
+The figures below come from one CI run: `.ci/run` in a clean clone of commit 35d26b2 with an empty HOME, on 23 December 2026, which ended SIGNOFF PASS for both configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1 and noise use integrator1 extracted from its layout (capacitance only) with every other block as a transistor schematic, loop2's amplifier is the integrator2 schematic, and the block benches (dac, comparator, summer, bias) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrator1, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
 
-| row | limit | tt | slow_cold | fast_hot | unit | bench |
-|---|---|---|---|---|---|---|
-| testmode_pos | 154 to 166 | 160 | 160 | 159 | ones of 256 | testmode |
-| testmode_neg | 90 to 102 | 97 | 96 | 97 | ones of 256 | testmode |
-| noise | ≤ 30 | 19.37 | 19.51 | 19.45 | uVrms | noise |
-| pm_integrator1 | ≥ 55 | 72.15 | 80.37 | 65.07 | deg | loop1 |
-| pm_integrator1_cm | ≥ 45 | 75.86 | 77.42 | 73.62 | deg | loop1 |
-| pm_integrator2 | ≥ 50 | 71.22 | 79.38 | 64.22 | deg | loop2 |
-| pm_integrator2_cm | ≥ 45 | 53.12 | 51.12 | 53.68 | deg | loop2 |
-| startup | ≤ 20 | 2.536 | 2.62 | 2.924 | us | startup |
-| offset | -15 to 15 | -11.74 / 10.55 | -13.12 / 11.32 | -9.475 / 9.211 | mV | offset |
-| power | ≤ 400 | 236.2 |  |  | uW | power |
-| sine_tt | ≥ 76 | 81.18 |  |  | dB | sine |
-| tone_gain | -0.5 to 0.5 | -0.005 | 0.002 | -0.004 | dB | tone |
-| startup_cm | ≤ 50 | 7.96 | 8.66 | 14.93 | mV | startup |
-| startup_x2_swing | ≥ 0.5 | 1.038 | 0.739 | 1.368 | ratio | startup |
-| crossover_integrator1 | ≥ 8 | 10.67 | 12.14 | 9.571 | MHz | loop1 |
-| crossover_integrator2 | ≥ 8 | 10.3 | 11.64 | 9.292 | MHz | loop2 |
-| gain_integrator1 | ≥ 60 | 76.55 | 79.7 | 66.57 | dB | loop1 |
-| gain_integrator2 | ≥ 60 | 73.21 | 76.72 | 63.27 | dB | loop2 |
-| saturation_integrator1 | ≥ 50 | 95.86 | 79.48 | 61.71 | mV | loop1 |
-| saturation_integrator2 | ≥ 50 | 90.04 | 56.57 | 64.15 | mV | loop2 |
-| dac_switch_high | ≤ 2000 | 665.2 | 898.6 | 594.9 | ohm | dac |
-| dac_switch_low | ≤ 2000 | 635.3 | 641.3 | 680.7 | ohm | dac |
-| comparator_regeneration | ≤ 100 | 52.3 | 60.29 | 50.26 | ps | comparator |
-| summer_delay | ≤ 15 | 4.17 | 5.018 | 3.442 | ns | summer |
-| comparator_delay | ≤ 15 | 1.044 | 1.595 | 0.864 | ns | comparator |
+| row | limit | tt | slow_cold | fast_hot | unit | bench | netlist |
+|---|---|---|---|---|---|---|---|
+| sine_tt | ≥ 76 | 86.42 |  |  | dB | sine | extracted integrator1 |
+| tone_gain | -0.5 to 0.5 | -0.004 | 0.002 | -0.008 | dB | tone | extracted integrator1 |
+| testmode_pos | 154 to 166 | 159 | 159 | 160 | ones of 256 | testmode | extracted integrator1 |
+| testmode_neg | 90 to 102 | 97 | 97 | 97 | ones of 256 | testmode | extracted integrator1 |
+| offset | -15 to 15 | -8.101 / 7.662 | -8.182 / 7.874 | -8.683 / 8.287 | mV | offset | extracted integrator1 |
+| model_agreement_pos | ≤ 3 | 1 | 1 | 0 | counts | testmode | extracted integrator1 |
+| model_agreement_neg | ≤ 3 | 1 | 1 | 1 | counts | testmode | extracted integrator1 |
+| sndr | ≥ 72 | 82.01 | 82.37 | 82.13 | dB | model, parameters from the extracted integrator1 | model |
+| noise | ≤ 30 | 19.25 | 19.43 | 19.29 | uVrms | noise | extracted integrator1 |
+| pm_integrator1 | ≥ 55 | 64.59 | 72.34 | 57.83 | deg | loop1 | extracted integrator1 |
+| pm_integrator1_cm | ≥ 45 | 61.01 | 64.14 | 56.91 | deg | loop1 | extracted integrator1 |
+| pm_integrator2 | ≥ 50 | 66.95 | 75.56 | 59.42 | deg | loop2 | schematic integrator2 |
+| pm_integrator2_cm | ≥ 45 | 51.16 | 49.33 | 51.3 | deg | loop2 | schematic integrator2 |
+| startup | ≤ 20 | 2.534 | 2.546 | 2.919 | us | startup | extracted integrator1 |
+| power | ≤ 400 | 238 |  |  | uW | power | extracted integrator1 |
+| logic_bench | ≤ 0 | 0 |  |  | failures | logic | logic |
+| logic_reset | ≤ 0 | 0 |  |  | outputs | logic | logic |
+| flow_route | ≤ 0 | 0 |  |  | violations | flow | logic |
+| flow_setup_slow | ≥ 0 | 4.316 |  |  | ns | flow | logic |
+| flow_hold_slow | ≥ 0 | 0.6162 |  |  | ns | flow | logic |
+| flow_setup_fast | ≥ 0 | 7.699 |  |  | ns | flow | logic |
+| flow_hold_fast | ≥ 0 | 0.1817 |  |  | ns | flow | logic |
+| startup_cm | ≤ 50 | 8.81 | 10.64 | 14.48 | mV | startup | extracted integrator1 |
+| startup_x2_swing | ≥ 0.5 | 0.854 | 0.585 | 1.124 | ratio | startup | extracted integrator1 |
+| testmode_logic_pass_pos | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
+| testmode_logic_pass_neg | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
+| testmode_logic_done | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
+| testmode_logic_count_pos | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrator1 |
+| testmode_logic_count_neg | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrator1 |
+| model_x1_rms | ≤ 8 | 0.669 | 2.178 | 2.413 | % | testmode | extracted integrator1 |
+| model_x2_rms | ≤ 25 | 8.878 | 13.67 | 0.86 | % | testmode | extracted integrator1 |
+| crossover_integrator1 | ≥ 8 | 10.96 | 12.74 | 9.607 | MHz | loop1 | extracted integrator1 |
+| crossover_integrator2 | ≥ 8 | 11.91 | 13.59 | 10.67 | MHz | loop2 | schematic integrator2 |
+| gain_integrator1 | ≥ 60 | 76.91 | 79.99 | 66.87 | dB | loop1 | extracted integrator1 |
+| gain_integrator2 | ≥ 60 | 73.21 | 76.72 | 63.24 | dB | loop2 | schematic integrator2 |
+| saturation_integrator1 | ≥ 50 | 95.86 | 80.16 | 58.08 | mV | loop1 | extracted integrator1 |
+| saturation_integrator2 | ≥ 50 | 177.2 | 141.9 | 64.03 | mV | loop2 | schematic integrator2 |
+| bias_pin | ≥ 0.4 | 1.108 | 0.7599 | 1.501 | V | bias | schematic |
+| dac_switch_high | ≤ 2000 | 665.2 | 898.6 | 594.9 | ohm | dac | schematic |
+| dac_switch_low | ≤ 2000 | 635.3 | 641.3 | 680.7 | ohm | dac | schematic |
+| comparator_regeneration | ≤ 100 | 52.28 | 60.35 | 50.22 | ps | comparator | schematic |
+| summer_delay | ≤ 15 | 4.17 | 5.018 | 3.442 | ns | summer | schematic |
+| comparator_delay | ≤ 15 | 1.095 | 1.67 | 0.903 | ns | comparator | schematic |
 
-You can run the sine bench at the other two corners outside CI with `signoff sim signoff/natdsm.toml sine --corner slow_cold` (and `fast_hot`). These runs, on the same schematic and bench, gave:
+Two rows were added after that commit and were not judged in that run: `sine_model_agreement` (the model's SQNDR less the transistors' on the four sine records, ±3 dB), whose figure the run printed as -1.65 dB (84.76 dB against 86.42 dB), and the sine bench's time-out, raised from 90 to 150 minutes.
 
-| corner | SQNDR (dB) | latest decision after the clock (ns) |
+integrator1 signed off on its own (`signoff/integrator1.toml`, kind analog) with zero DRC errors in KLayout and Magic, an LVS match in netgen, an area of 50,554 um2 and 2,396 fF of extracted wiring capacitance. Its phase-margin row read 64.59, 72.34 and 57.83 degrees at tt, slow_cold and fast_hot.
+
+Each planted fault was caught in that run:
+
+| fault | patch | row that fails |
 |---|---|---|
-| slow_cold | 78.13 | 2.48 |
-| fast_hot | 83.37 | 1.32 |
+| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing |
+| ib2_open_pass | the same | testmode_logic_pass_pos (pass read 0 at every corner, with counts of 159 to 160 and 97) |
+| rin_contact | one Rin segment's contact left out of the layout script | lvs (integrator1) |
+| c2_unscaled | C2 drawn as C1's six 1 pF units, so tau2 is four times too long | sndr |
+| testcount_no_restart | the test logic restarts only when test_en rises | logic_bench |
 
-Each bench's CPU time in that CI run is the sum of its ngspice runs' wall times, each run on one thread:
-
-| bench | runs | CPU time (min) |
-|---|---|---|
-| sine | 4 | 81.2 |
-| offset | 60 | 37.8 |
-| testmode | 3 | 6.3 |
-| tone | 3 | 5.9 |
-| comparator | 3 | 1.6 |
-| startup | 3 | 1.3 |
-| power | 1 | 0.7 |
-| loop1 | 3 | 0.3 |
-| loop2 | 3 | 0.3 |
-| summer | 3 | 0.2 |
-| dac | 3 | 0.2 |
-| noise | 3 | under 0.1 |
-| fault rin_open (testmode) | 3 | 4.7 |
-| fault ib2_open (startup) | 3 | 1.1 |
-
-The whole CI run took 30.2 minutes on this machine's 8 cores, 11 seconds over the 30 minutes aimed at. signoff starts runs in the order of the rows, so the four sine records, each about 20 minutes on one thread, start only after the 60 offset runs, 5.6 minutes into the sign-off run.
-
+The CI run took 104 minutes on this machine's 8 cores (582 minutes of CPU), against the 30 minutes aimed at. The critical path is the four sine records with the extracted integrator1, which ran about 80 minutes each on one thread, beside 60 offset runs and the other benches on a machine loaded to 11 processes, followed by 16 minutes of faults.
 
 ## Test mode
 

@@ -1,0 +1,154 @@
+# natdsm datasheet
+
+natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the SKY130 process. It converts a ±0.9 V differential input in a 10 kHz band with a 2.56 MHz clock (OSR 128) into a bitstream whose ones density is (1 + vin / 0.9 V) / 2. It is the front end of an industrial sensor ADC, and the decimation filter is not part of it. A production test mode passes or fails each die's converter in 290 clocks a polarity with no precision source on the tester.
+
+## Features
+
+- 82 dB SNDR at -6 dBFS in 10 kHz on the real-number model with the .noise floor estimate, at every corner
+- 19.4 uVrms or less input-referred noise from 20 Hz to 10 kHz (.noise estimate, extracted first integrator, 125 C)
+- 238 uW from supply and reference at 1.8 V and 27 C
+- 1.62 to 1.98 V supply, -40 to 125 C
+- Thermal noise set by the first integrator alone, with the second integrator impedance-scaled by four
+- Built-in test: a resistor string drives ±1/4 full scale through the input resistors, and the test logic counts ones and checks the second integrator
+
+## Block diagram
+
+```
+ inp,inn --Rin--+                                          +-- bleed to VSS
+                +--[OTA1, C1]--> x1 --R2--+--[OTA2, C2]--> x2
+ dacp,dacn-Rdac-+                |                         |
+     ^                           +--Ra--+------Rb----------+
+     |                                  |
+     |                                 sum --> StrongARM + SR latch --> bit --> testcount --> count, done, pass
+     +--------------- NRZ DAC <--------------------------------------------+
+
+ test_en, test_neg --> test string: taps at ±1/4 full scale switched onto inp, inn
+```
+
+The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (200 kOhm and 6 pF, then 800 kOhm and 1.5 pF), a resistive summer with a1/a2 = 0.85, a StrongARM comparator with an SR latch that decides on the rising clock edge, and an NRZ resistor DAC into the first integrator. The test logic (testcount) is a standard-cell block on sky130_fd_sc_hd.
+
+## Pins
+
+| pin | direction | levels and limits |
+|---|---|---|
+| inp, inn | analog in | differential input about VCMI = VREF / 2 = 0.45 V, ±0.9 V differential full scale; each pin sees 200 kOhm into a virtual ground at 0.45 V; leave both open in test mode |
+| clk | in | 2.56 MHz, VDD levels; the comparator decides on the rising edge |
+| test_en | in | VDD levels; high selects test mode; raise it at least 20 us after VDD reaches 90% |
+| test_neg | in | VDD levels; 0 for +1/4 full scale, 1 for -1/4 |
+| vref | analog in | 0.9 V reference for the DAC and both output common modes; draws 2.3 uA in normal mode and 45 uA more in test mode |
+| ibias | analog out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
+| bit | out | bitstream, VDD levels, valid at the falling clock edge |
+| count[8:0] | out | ones counted in the last test window |
+| done | out | high when a test window has been counted |
+| pass | out | high when the count lies in the window and the second-integrator check holds |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| VREF | | 0.9 | | V |
+| bias sink at ibias | | 10 | | uA |
+| clock | | 2.56 | | MHz |
+| input common mode | | 0.45 | | V |
+| source resistance per input pin, as simulated | | 1 | | kOhm |
+
+## Electrical characteristics
+
+All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit 35d26b2, 23 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from the extracted integrator1 with every other block as a schematic, except where the source says schematic.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS 976.6 Hz (25 cycles in 2^16 clocks), 10 kHz band, with the .noise floor estimate | 82.01 | 82.01 | 82.37 | dB | model |
+| SQNDR | -6 dBFS 1 kHz, 10 kHz band, noiseless devices, four records | | 86.42 | | dB | extracted, tt only |
+| model SQNDR less transistor SQNDR | the same four records | | -1.65 | | dB | model and extracted |
+| gain at 10 kHz | -6 dBFS | -0.008 | -0.004 | 0.002 | dB | extracted |
+| input-referred noise | 20 Hz to 10 kHz, 125 C, .noise estimate | 19.25 | 19.25 | 19.43 | uVrms | extracted |
+| offset, mean ± 3 sigma | untrimmed, 20 mismatch samples a corner | -8.68 | | 8.29 | mV | extracted |
+| power, supply and reference | normal mode, 1.8 V, 27 C | | 238 | | uW | extracted |
+| start-up | supply ramp to settled common modes and a toggling bitstream | 2.53 | 2.53 | 2.92 | us | extracted |
+| test-mode count, +1/4 full scale | | 159 | 159 | 160 | ones of 256 | extracted |
+| test-mode count, -1/4 full scale | | 97 | 97 | 97 | ones of 256 | extracted |
+| model count less transistor count | either polarity | 0 | 1 | 1 | counts | model and extracted |
+| pass from the test logic | both polarities | 1 | 1 | 1 | | extracted with the logic through d_cosim |
+| OTA1 phase margin | with its R, C and summer load | 57.83 | 64.59 | 72.34 | deg | extracted |
+| OTA1 CMFB phase margin | | 56.91 | 61.01 | 64.14 | deg | extracted |
+| OTA1 loop crossover | | 9.61 | 10.96 | 12.74 | MHz | extracted |
+| OTA1 DC gain | | 66.87 | 76.91 | 79.99 | dB | extracted |
+| OTA2 phase margin | | 59.42 | 66.95 | 75.56 | deg | schematic |
+| OTA2 CMFB phase margin | | 49.33 | 51.16 | 51.30 | deg | schematic |
+| OTA2 DC gain | | 63.24 | 73.21 | 76.72 | dB | schematic |
+| comparator delay | | 0.90 | 1.10 | 1.67 | ns | schematic |
+| comparator regeneration time constant | | 50.2 | 52.3 | 60.4 | ps | schematic |
+| DAC switch on-resistance | high and low side | 594.9 | 665.2 | 898.6 | Ohm | schematic |
+| ibias pin voltage | 10 uA sink | 0.76 | 1.11 | 1.50 | V | schematic |
+| test logic setup slack | 2.56 MHz clock constrained at 10 MHz, 5% derate | 4.316 | | 7.699 | ns | logic, slow and fast corners |
+| test logic hold slack | | 0.182 | | 0.616 | ns | logic, slow and fast corners |
+
+## Test mode
+
+In test mode the string draws 45 uA from VREF, and its taps, ±0.225 V differential about 0.45 V, drive the input resistors through switches, so the test covers the same path as a customer's input. The ideal counts are 160 and 96 ones of 256.
+
+To test a die:
+1. Leave inp and inn open, with VDD, VREF, the clock and the bias sink applied.
+2. Raise test_en at least 20 us after VDD reaches 90%, with test_neg low.
+3. Wait 294 clocks, then read done, count and pass.
+4. Raise test_neg, wait 294 clocks, then read done, count and pass again.
+5. Pass the die when pass is high both times.
+
+test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 but at the measured excess delay makes no such run.
+
+Note that the second-integrator check has no margin. On the model, 0.1 to 0.3% of good dies fail it, because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 passes once the excess delay reaches 20% of a period. `doc/pass_rule.md` has the sweep.
+
+## Model parameters
+
+The real-number model (`model/natdsm_model.sv`) takes these parameters from block runs at each corner, made by `natdsm/params.py` through the blocks' ports with integrator1 extracted from its layout. The figures below are the testmode bench's parameter files in the CI run named under Electrical characteristics. Voltages are differential, and the noise density is a .noise estimate at the corner's own temperature.
+
+| parameter | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| period_s | 390.6 | 390.6 | 390.6 | ns |
+| vref_v | 0.9 | 0.9 | 0.9 | V |
+| r_in_ohm | 199.7 | 219.2 | 182.1 | kOhm |
+| r_dac_ohm | 199.7 | 219.1 | 182 | kOhm |
+| tau_in_s | 1.285 | 1.57 | 1.048 | us |
+| tau_dac_s | 1.285 | 1.57 | 1.048 | us |
+| tau2_s | 1.221 | 1.461 | 1.016 | us |
+| gain1 | 7007 | 9993 | 2206 | V/V |
+| gain2 | 4574 | 6857 | 1452 | V/V |
+| crossover1_hz | 10.97 | 12.74 | 9.607 | MHz |
+| crossover2_hz | 11.91 | 13.59 | 10.67 | MHz |
+| swing1_v | 0.6692 | 0.5211 | 0.7226 | V |
+| swing2_v | 0.6765 | 0.5371 | 0.7255 | V |
+| summer_x1_weight | 0.4604 | 0.4604 | 0.4604 |  |
+| summer_x2_weight | 0.5396 | 0.5396 | 0.5396 |  |
+| summer_tau_s | 5.5 | 6.493 | 4.783 | ns |
+| cmp_offset_v | -0.5841 | 0.4251 | -1.144 | uV |
+| cmp_delay0_s | 0.7599 | 1.312 | 0.5629 | ns |
+| cmp_tau_regen_s | 52.7 | 59.69 | 51.33 | ps |
+| dac_ron_high_ohm | 665.2 | 898.5 | 594.9 | Ohm |
+| dac_ron_low_ohm | 635.3 | 641.3 | 680.7 | Ohm |
+| dac_delay_s | 162.4 | 248.1 | 126.4 | ps |
+| tap_pos_v | 0.2243 | 0.2244 | 0.224 | V |
+| tap_neg_v | -0.2243 | -0.2244 | -0.224 | V |
+| tap_source_ohm | 2.024 | 2.257 | 1.858 | kOhm |
+| noise_density_v_rthz | 167.8 | 145.9 | 193.1 | nV/sqrt(Hz) |
+
+## Plots
+
+![Spectrum](spectrum.png)
+
+The spectrum is the mean of the sine bench's four transistor records at tt (-6 dBFS 1 kHz, 5,120 clocks each, Hann window), with integrator1 extracted and the other blocks schematic, from `signoff sim signoff/natdsm.toml sine --corner tt` on 23 December 2026, drawn by `design/plot_spectrum.py`. Devices are silent in transient, so it shows quantization noise and distortion only.
+
+![SNDR against input amplitude](sndr_amplitude.png)
+
+SNDR and SQNR against input amplitude are from the model with the parameters measured at tt, the corner with the lowest model SNDR, drawn by `design/plot_sndr.py` (`make sndr-plot`). The loop overloads above -4 dBFS.
+
+![Input noise density](noise_density.png)
+
+The input-referred noise density is a .noise estimate on the extracted integrator1 loaded by the second integrator, at tt and 125 C, drawn by `design/plot_noise.py` (`make noise-plot`).
+
+![integrator1 layout](integrator1_layout.png)
+
+integrator1 is 292.5 by 172.8 um (50,554 um2). It is drawn by `layout/integrator1.tcl` with the kit's device generators, and the plot by `layout/plot.py` (`make layout-png`).
