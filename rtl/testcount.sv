@@ -52,18 +52,9 @@ module testcount (
                                 : (total >= POS_LOW[8:0] && total <= POS_HIGH[8:0]);
 
     always_ff @(negedge clk) begin
-        if (!enabled) begin
-            // Hold everything clear while test mode is off
-            phase <= '0;
-            count <= '0;
-            run <= '0;
-            runs <= '0;
-            done <= 1'b0;
-            pass <= 1'b0;
-            negative <= negative_sync[1];
-        end else if (start) begin
-            // Restart on entry and on every polarity change
-            phase <= 9'd1;
+        if (!enabled || start) begin
+            // Hold clear while test mode is off, and restart on entry and on every polarity change
+            phase <= start ? 9'd1 : '0;
             count <= '0;
             run <= '0;
             runs <= '0;

@@ -100,7 +100,7 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit 35d
 | summer_delay | ≤ 15 | 4.17 | 5.018 | 3.442 | ns | summer | schematic |
 | comparator_delay | ≤ 15 | 1.095 | 1.67 | 0.903 | ns | comparator | schematic |
 
-Two rows were added after that commit and were not judged in that run: `sine_model_agreement` (the model's SQNDR less the transistors' on the four sine records, ±3 dB), whose figure the run printed as -1.65 dB (84.76 dB against 86.42 dB), and the sine bench's time-out, raised from 90 to 150 minutes.
+Two rows were added after that commit and were not judged in that run: `sine_model_agreement` (the model's SQNDR less the transistors' on the four sine records, ±3 dB), whose figure the run printed as -1.65 dB (84.76 dB against 86.42 dB), and the sine bench's time-out, raised from 90 to 150 minutes. After the run, the test logic's clear and restart branches were merged into one; `signoff sim signoff/natdsm.toml logic flow` then gave 0 failures, 0 unknown outputs, 0 route violations and setup and hold slacks of 4.340 and 0.618 ns (slow) and 7.705 and 0.182 ns (fast), and the logic fault still gave 19 failures.
 
 integrator1 signed off on its own (`signoff/integrator1.toml`, kind analog) with zero DRC errors in KLayout and Magic, an LVS match in netgen, an area of 50,554 um2 and 2,396 fF of extracted wiring capacitance. Its phase-margin row read 64.59, 72.34 and 57.83 degrees at tt, slow_cold and fast_hot.
 
