@@ -122,7 +122,7 @@ In test mode the string draws 45 uA from VREF and its taps, ±0.225 V differenti
 
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks, and then asserts done, 290 clocks after the pin change. pass is set when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the 287 judged clocks (the wait and the window) hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). The tester must raise test_en at least 20 us after VDD reaches 90%, and must wait four clocks after changing test_neg before it polls done.
 
-The second-integrator check has no margin. A second-order loop at a DC input can settle into the evenly spread pattern of a first-order loop, and then gives the bits of a die whose second integrator is dead. `doc/pass_rule.md` has the model sweep (0.1 to 0.3% of good dies fail, and a dead x2 passes once the excess delay reaches 20% of a period), and `doc/design_notes.md` the three rules tried.
+The second-integrator check has no margin. A second-order loop at a DC input can settle into the evenly spread pattern of a first-order loop, and then gives the bits of a die whose second integrator is dead. `doc/pass_rule.md` has the model sweep (at the measured excess delay 0.7% of good dies fail and no dead x2 passes, and a dead x2 passes once the excess delay reaches 20% of a period), and `doc/design_notes.md` the three rules tried.
 
 ## Using the project
 

@@ -100,7 +100,7 @@ To test a die:
 
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 but at the measured excess delay makes no such run.
 
-Note that the second-integrator check has no margin. On the model, 0.1 to 0.3% of good dies fail it, because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 passes once the excess delay reaches 20% of a period. `doc/pass_rule.md` has the sweep.
+Note that the second-integrator check has no margin. In the model sweep at the measured excess delay, 0.7% of good dies fail it and no die with a dead x2 passes it. Good dies fail because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 passes once the excess delay reaches 20% of a period. `doc/pass_rule.md` has the sweep.
 
 ## Model parameters
 
