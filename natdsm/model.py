@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, params
+from . import measure, params, wave
 from .measure import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -54,26 +54,14 @@ def build():
 def read(path, clocks):
     """Bits and integrator outputs of a run, one row a clock; exactly clocks rows"""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-    if header != HEADER:
-        raise ModelError(f"{path} does not start with the header {' '.join(HEADER)}")
-    if len(rows) != clocks:
-        raise ModelError(f"{path} holds {len(rows)} of {clocks} clocks")
-    if any(len(row) != 3 for row in rows):
-        raise ModelError(f"{path} has a row without three columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ModelError(f"{path} holds a value that is not a number") from error
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    if not np.all((table[:, 0] == 0) | (table[:, 0] == 1)):
+        bits, x1, x2 = wave.read(path, HEADER)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from error
+    if bits.size != clocks:
+        raise ModelError(f"{path} holds {bits.size} of {clocks} clocks")
+    if not np.all((bits == 0) | (bits == 1)):
         raise ModelError(f"{path} holds a bit other than 0 or 1")
-    return Record(table[:, 0].astype(int), table[:, 1], table[:, 2])
+    return Record(bits.astype(int), x1, x2)
 
 
 def run(parameters, out, clocks, mode, seed=SEED, source_ohm=SOURCE_OHM, **settings):
