@@ -66,13 +66,13 @@ noise-plot: build/requirements.stamp $(LAYOUT_GDS)
 
 # Real-number model (section: model)
 MODEL := build/model/natdsm_run
-MODEL_SOURCES := model/natdsm_model.sv model/natdsm_run.sv model/run.cpp
+MODEL_SOURCES := model/natdsm_model.sv model/natdsm_run.sv model/clock.cpp
 
 # Loops stay rolled, because unrolled matrix products take Verilator minutes
 model: $(MODEL)
 $(MODEL): $(MODEL_SOURCES)
 	mkdir -p build/model
-	verilator --cc --exe --build -j 4 -O3 --unroll-count 1 --top-module natdsm_run \
+	verilator --cc --exe --build -j 4 -O3 --unroll-count 1 --top-module natdsm_run --prefix Vtop \
 		-Mdir build/model/obj -o ../natdsm_run $(MODEL_SOURCES)
 
 # SNDR against input amplitude on the model, from the parameters that the model bench measures

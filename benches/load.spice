@@ -1,7 +1,5 @@
 * Loop and noise bench supplies and top-level load
-.include $ROOT/cells/summer.spice
-.include $ROOT/cells/comparator.spice
-.include $ROOT/top/wires.spice
+* Needs the summer, comparator and wires subcircuits.
 
 * supplies, reference and bias sinks
 Vdd1 vdd1 0 {vdd}

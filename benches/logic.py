@@ -146,6 +146,19 @@ def model_cases(bench, executable, dead, half):
                             f"count {count}, pass {passed}, expected {expected}, {runs} runs of three")
 
 
+def check_restart(bench, name, columns, cleared, end, negative):
+    """A count cut short: cleared at the change, then one done at end that passes a good die"""
+    rises = done_rises(columns)
+    if rises == [end]:
+        count, passed, runs, in_window = judge_polarity(columns, end, negative)
+        ok = cleared and in_window and passed == 1
+        detail = f"cleared {cleared}; done at {end}, count {count}, pass {passed}, {runs} runs of three"
+    else:
+        ok = False
+        detail = f"cleared {cleared}; done at {rises}, expected [{end}]"
+    bench.check(name, ok, detail)
+
+
 def sequence_cases(bench, executable):
     """test_neg changed and test_en dropped in the middle of a count"""
     enable_at = 40
@@ -154,32 +167,16 @@ def sequence_cases(bench, executable):
     stimulus = os.path.join(bench.folder, "neg_mid.txt")
     stimulus_for(stimulus, total, enable_at, [middle], level=entry_drive(4, total, enable_at))
     columns = testlogic.run(executable, stimulus, stimulus.replace(".txt", ".out"), params=DESIGN_PARAMS, seed=4)
-    rises = done_rises(columns)
     cleared = columns["count"][middle + CLEAR_WITHIN] <= CLEAR_WITHIN and columns["done"][middle + CLEAR_WITHIN] == 0
-    if rises == [middle + TO_DONE]:
-        count, passed, runs, in_window = judge_polarity(columns, rises[0], 1)
-        ok = cleared and in_window and passed == 1
-        detail = f"restarted; done at {rises[0]}, count {count}, pass {passed}, {runs} runs of three"
-    else:
-        ok = False
-        detail = f"done at {rises}, expected [{middle + TO_DONE}]"
-    bench.check("test_neg changed mid-count", ok, detail)
+    check_restart(bench, "test_neg changed mid-count", columns, cleared, middle + TO_DONE, 1)
 
     stimulus = os.path.join(bench.folder, "enable_drop.txt")
     drop = (middle, middle + 10)
     stimulus_for(stimulus, total + 10, enable_at, drop=drop, level=entry_drive(5, total + 10, enable_at))
     columns = testlogic.run(executable, stimulus, stimulus.replace(".txt", ".out"), params=DESIGN_PARAMS, seed=5)
-    rises = done_rises(columns)
     at = middle + CLEAR_WITHIN
     cleared = columns["count"][at] == 0 and columns["done"][at] == 0 and columns["pass"][at] == 0
-    if rises == [drop[1] + TO_DONE]:
-        count, passed, runs, in_window = judge_polarity(columns, rises[0], 0)
-        ok = cleared and in_window and passed == 1
-        detail = f"cleared {cleared}; done at {rises[0]}, count {count}, pass {passed}"
-    else:
-        ok = False
-        detail = f"cleared {cleared}; done at {rises}, expected [{drop[1] + TO_DONE}]"
-    bench.check("test_en dropped mid-count", ok, detail)
+    check_restart(bench, "test_en dropped mid-count", columns, cleared, drop[1] + TO_DONE, 0)
 
 
 def power_up_cases(bench, executable):

@@ -1,17 +1,11 @@
 First integrator loop gain, Tian injection between the OTA1 outputs and the feedback side
 .include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/top/wires.spice
 .include $ROOT/benches/load.spice
 
-* The input sits at plus full scale against a static DAC at bit = 1, so the
-* virtual grounds carry no net current and both OTAs keep their operating point.
-Vinp inps 0 {vref}
-Vinn inns 0 0
-Rsp inps inp 1k
-Rsn inns inn 1k
-Vdacp dacps 0 0
-Vdacn dacns 0 {vref}
-Rdacp dacps dacp 1k
-Rdacn dacns dacn 1k
+.include $ROOT/benches/static_input.spice
 
 Xdut inp inn dacp dacn otap otan x1p x1n vref ib1 vdd1 0 integrator1
 

@@ -1,16 +1,11 @@
 Second integrator loop gain, Tian injection between the OTA2 outputs and the feedback side
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/top/wires.spice
 .include $ROOT/benches/load.spice
 
-* The first integrator drives, with its input at plus full scale against a
-* static DAC at bit = 1, so its virtual grounds carry no net current.
-Vinp inps 0 {vref}
-Vinn inns 0 0
-Rsp inps inp 1k
-Rsn inns inn 1k
-Vdacp dacps 0 0
-Vdacn dacns 0 {vref}
-Rdacp dacps dacp 1k
-Rdacn dacns dacn 1k
+* The first integrator drives from the static input
+.include $ROOT/benches/static_input.spice
 Xint1 inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 
 * zero-volt sources that step the OTA2 input for its gain and swing

@@ -1,5 +1,8 @@
 First integrator input-referred noise, .noise estimate with the second integrator as load
 .include $ROOT/cells/integrator2.spice
+.include $ROOT/cells/summer.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/top/wires.spice
 .include $ROOT/benches/load.spice
 
 * static DAC at bit = 1 through the switch estimate, which is noisy
@@ -8,37 +11,12 @@ Vdacn dacns 0 {vref}
 Rdacp dacps dacp 1k
 Rdacn dacns dacn 1k
 
-* The static DAC draws 2.25 uA from one virtual ground and pushes it into the
-* other. An ideal servo in the bench, from x2 through a 0.016 Hz low-pass to
-* the input pins, cancels it and holds both integrators at their operating
-* point. Its gain is only 1e-3, because the servo also carries x2's own noise
-* back to the input, and that must stay far below the first integrator's.
-* The servo path and the source resistors are noiseless.
-Vsig sig 0 dc 0 ac 1
-Ex2 x2d 0 x2p x2n 1
-Rlow x2d low 1Meg noisy=0
-Clow low 0 10u
-Eservo total sig low 0 -1m
-Ecm mid 0 vref 0 0.5
-Ep inps mid total 0 0.5
-En inns mid total 0 -0.5
-Vbalancep inpb inps {vref/2}
-Vbalancen inns innb {vref/2}
-Rsp inpb inp 1k noisy=0
-Rsn innb inn 1k noisy=0
+.include $ROOT/benches/servo.spice
 
 Xdut inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 
 * second integrator as load, the rest of the top level in load.spice
 Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
-
-* One Rin leg alone, four kit segments as drawn, to show that the poly makes its
-* thermal noise in .noise without naming a device inside the drawn cell
-Vleg leg0 0 dc {vref/2} ac 1
-XRleg1 leg0 leg1 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
-XRleg2 leg1 leg2 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
-XRleg3 leg2 leg3 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
-XRleg4 leg3 leg4 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import bench, loop, measure  # noqa: E402
+from natdsm import bench, measure  # noqa: E402
 
 # Filter with a sinc² of length 64: on the ideal loop its error is 0.34 mV rms and 0.84 mV at
 # worst, a tenth of the mismatch sigma; the record starts at 16 us, 7 us after the supply is up
@@ -16,8 +16,7 @@ def main():
 
     # Take the last 2·64 - 1 bits at falling edges and filter them
     edges = measure.crossings(time, clock, supply / 2, rising=False)[-(2 * LENGTH - 1):]
-    bits = measure.bits_at(time, bit, edges, supply)
-    late = bench.refuse_late_decisions(time, clock, bit, supply, edges[0] - loop.PERIOD / 2, label="offset")
+    bits, late = bench.bits_after_check(time, clock, bit, supply, edges, "offset")
     print(f"offset_mv = {measure.offset_mv(bits, LENGTH, full_scale=vref):.3f}")
     print(f"decision_max_ns = {late:.3f}")
 

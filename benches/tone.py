@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import bench, loop, measure  # noqa: E402
+from natdsm import bench, measure  # noqa: E402
 
 START = 15.625e-6
 CLOCKS = 512
@@ -19,8 +19,7 @@ def main():
     edges = edges[edges > START][:CLOCKS]
     if edges.size != CLOCKS:
         raise measure.MeasurementError(f"record holds {edges.size} of {CLOCKS} clocks")
-    bits = measure.bits_at(time, bit, edges, supply)
-    late = bench.refuse_late_decisions(time, clock, bit, supply, edges[0] - loop.PERIOD / 2, label="tone")
+    bits, late = bench.bits_after_check(time, clock, bit, supply, edges, "tone")
     print(f"gain_db = {measure.tone_gain_db(bits, 2, AMPLITUDE, full_scale=vref):.3f}")
     print(f"decision_max_ns = {late:.3f}")
 

@@ -31,7 +31,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - A mode switch in series with Rin at the pins is cut off at slow_cold and distorts at mid-scale.
      - Serious
      - No switch remains in the signal path (see S3). The test taps reach the pins through switches that are off in normal operation.
-     - ``teststring`` prints the off-state pin leakage at every corner; the ``sine`` bench was run at slow_cold and fast_hot outside CI (see the README's results).
+     - ``teststring`` prints the off-state pin leakage at every corner, and row ``teststring_leakage`` holds it at 10 nA or less; rows ``teststring_tap_pos``, ``teststring_tap_neg``, ``teststring_cm`` and ``teststring_off_current`` hold the taps and the string's off current. The ``sine`` bench was run at slow_cold and fast_hot outside CI (see the README's results).
    * - R5
      - With a fixed bias current, gm/ID falls by a third from -40 C to 125 C, so a crossover set cold is too slow hot.
      - Serious

@@ -10,15 +10,7 @@ module natdsm_run (
     logic test_en, test_neg, bit_out;
     real vin, x1, x2;
 
-    natdsm_model model (
-        .clk,
-        .test_en,
-        .test_neg,
-        .vin,
-        .bit_out,
-        .x1,
-        .x2
-    );
+    natdsm_model model (.*);
 
     string mode, path;
     int file, clocks, clock, enable_clock, negative_clock;

@@ -1,7 +1,7 @@
 """Helpers for the benches' post scripts"""
 import os
 
-from . import measure, wave
+from . import loop, measure, wave
 
 LATE_NS = 20.0
 
@@ -26,3 +26,10 @@ def refuse_late_decisions(time, clock, bit, supply, start, limit_ns=LATE_NS, lab
         raise measure.MeasurementError(f"{label}: a decision comes {late:.1f} ns after the rising clock edge, "
                                        f"beyond {limit_ns:g} ns")
     return late
+
+
+def bits_after_check(time, clock, bit, supply, edges, label):
+    """Bits at the falling edges, from a record whose decisions all came in time, and the latest decision"""
+    bits = measure.bits_at(time, bit, edges, supply)
+    late = refuse_late_decisions(time, clock, bit, supply, edges[0] - loop.PERIOD / 2, label=label)
+    return bits, late

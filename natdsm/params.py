@@ -38,92 +38,55 @@ LEVELS_MV = [10, -10, 3, -3, 1, -1, 0.3, -0.3, 0.1, -0.1, 0.05, -0.05]
 FIRST_EDGE = 100.5e-9
 LEVEL_LEAD = 98e-9
 
-LOAD = """* supplies, reference and bias sinks
-Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
-Vref vref 0 {vref}
-Ib1 ib1 0 {ibias}
-Ib2 ib2 0 {ibias/4}
-
-* crossed summer, comparator in evaluation, wires
-Xsum x1n x1p x2p x2n sump sumn 0 summer
-Vdd3 vdd3 0 {vdd}
-Vclock clk 0 {vdd}
-Xcmp sump sumn clk drive driveb pin vdd3 0 comparator
-Cpin pin 0 50f
-Xwires x1p x1n x2p x2n dacp dacn drive driveb ib1 ib2 0 wires
-
-* A decided comparator, because the symmetric operating point leaves it metastable
-.nodeset v(xcmp.outn)=0
-"""
-
-STATIC_INPUT = """* The input sits at plus full scale against a static DAC at bit = 1, so the
-* virtual grounds carry no net current and both OTAs keep their operating point.
-Vinp inps 0 {vref}
-Vinn inns 0 0
-Rsp inps inp 1k
-Rsn inns inn 1k
-Vdacp dacps 0 0
-Vdacn dacns 0 {vref}
-Rdacp dacps dacp 1k
-Rdacn dacns dacn 1k
-"""
-
-LOOP1 = """Model parameters: first OTA gain, loop crossover and swing
+LOOP = """Model parameters: {title}
 .include {header}
 .include {netlist}
 .include {root}/top/wires.spice
+.include {root}/benches/load.spice
+.include {root}/benches/static_input.spice
 
-{load}
-{static}
-Xdut inp inn dacp dacn otap otan x1p x1n vref ib1 vdd1 0 integrator1
-Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
+{instances}
 
 * Tian probes at the loop-break pair
-Vprp x1p otap dc 0 ac 0
-Vprn x1n otan dc 0 ac 0
+Vprp {out}p otap dc 0 ac 0
+Vprn {out}n otan dc 0 ac 0
 Iprp 0 otap dc 0 ac 0
 Iprn 0 otan dc 0 ac 0
 
 * Both integrators run open loop at DC, so bench transconductors hold the operating point on
-* the differential mode only: 10 MOhm across each C1 and a stiff 100 kOhm across each C2.
-Gdc1p 0 xdut.vgp x1p x1n 50n
-Gdc1n 0 xdut.vgn x1n x1p 50n
-Gdc2p 0 xint2.vgp x2p x2n 5u
-Gdc2n 0 xint2.vgn x2n x2p 5u
+* the differential mode only.
+* {hold}
+Gdc1p 0 {first}.vgp x1p x1n {gain1}
+Gdc1n 0 {first}.vgn x1n x1p {gain1}
+Gdc2p 0 {second}.vgp x2p x2n {gain2}
+Gdc2n 0 {second}.vgn x2n x2p {gain2}
 {control}
 .end
 """
 
-LOOP2 = """Model parameters: second OTA gain, loop crossover and swing
-.include {header}
-.include {netlist}
-.include {root}/top/wires.spice
-
-{load}
-{static}
-Xint1 inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
-
-* zero-volt sources that step the OTA2 input for its gain and swing
-Vstepp u1p x1p 0
-Vstepn u1n x1n 0
-Xdut u1p u1n otap otan x2p x2n vref ib2 vdd2 0 integrator2
-
-* Tian probes at the loop-break pair
-Vprp x2p otap dc 0 ac 0
-Vprn x2n otan dc 0 ac 0
-Iprp 0 otap dc 0 ac 0
-Iprn 0 otan dc 0 ac 0
-
-* Bench transconductors as in the first deck, stiff across C1 this time, because the summer
-* feeds x2 back to x1 and would otherwise close a DC loop around OTA2.
-Gdc1p 0 xint1.vgp x1p x1n 5u
-Gdc1n 0 xint1.vgn x1n x1p 5u
-Gdc2p 0 xdut.vgp x2p x2n 50n
-Gdc2n 0 xdut.vgn x2n x2p 50n
-{control}
-.end
-"""
+# What the two loop decks change in LOOP
+STAGES = {
+    "loop1": {
+        "title": "first OTA gain, loop crossover and swing",
+        "instances": "Xdut inp inn dacp dacn otap otan x1p x1n vref ib1 vdd1 0 integrator1\n"
+                     "Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2",
+        "number": 1, "source": "vinp", "offset": "$reference",
+        "out": "x1", "first": "xdut", "gain1": "50n", "second": "xint2", "gain2": "5u",
+        "hold": "They act like 10 MOhm across each C1 and a stiff 100 kOhm across each C2.",
+    },
+    "loop2": {
+        "title": "second OTA gain, loop crossover and swing",
+        "instances": "Xint1 inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1\n\n"
+                     "* zero-volt sources that step the OTA2 input for its gain and swing\n"
+                     "Vstepp u1p x1p 0\n"
+                     "Vstepn u1n x1n 0\n"
+                     "Xdut u1p u1n otap otan x2p x2n vref ib2 vdd2 0 integrator2",
+        "number": 2, "source": "vstepp", "offset": "0",
+        "out": "x2", "first": "xint1", "gain1": "5u", "second": "xdut", "gain2": "50n",
+        "hold": "The one across C1 is stiff this time, because the summer feeds x2 back to x1\n"
+                "* and would otherwise close a DC loop around OTA2.",
+    },
+}
 
 LOOP_CONTROL = """
 .control
@@ -219,8 +182,8 @@ INTEGRATORS = """Model parameters: integrators, summer, test string and input no
 .include {header}
 .include {netlist}
 .include {root}/top/wires.spice
+.include {root}/benches/load.spice
 
-{load}
 * static DAC at bit = 1 through the switch estimate, with ammeters at the ports
 Vdacp dacps 0 dc 0 ac 0
 Vdacn dacns 0 dc {{vref}} ac 0
@@ -229,23 +192,7 @@ Rdacn dacns dacna 1k
 Vmdacp dacpa dacp 0
 Vmdacn dacna dacn 0
 
-* A servo from x2 through a 0.016 Hz low-pass to the input pins cancels the static DAC's
-* current and holds both integrators at their operating point. Its gain is only 1e-3, because
-* it carries x2's own noise back to the input. The servo and the sources are noiseless.
-Vsig sig 0 dc 0 ac 1
-Ex2 x2d 0 x2p x2n 1
-Rlow x2d low 1Meg noisy=0
-Clow low 0 10u
-Eservo total sig low 0 -1m
-Ecm mid 0 vref 0 0.5
-Ep inps mid total 0 0.5
-En inns mid total 0 -0.5
-Vbalancep inpb inps {{vref/2}}
-Vbalancen inns innb {{vref/2}}
-Rsp inpb inpa 1k noisy=0
-Rsn innb inna 1k noisy=0
-Vminp inpa inp 0
-Vminn inna inn 0
+.include {root}/benches/servo.spice
 
 Xdut inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 Xint2 x1p x1n x2p x2n x2p x2n vref ib2 vdd2 0 integrator2
@@ -271,13 +218,6 @@ Rtinn tinn tcm 1G
 Vtcm tcm 0 {{vref/2}}
 Iprobep 0 tinp dc 0 ac 0
 Iproben 0 tinn dc 0 ac 0 180
-
-* One Rin leg alone, four kit segments as drawn, to show that the poly makes its thermal noise
-Vleg leg0 0 dc {{vref/2}} ac 1
-XRleg1 leg0 leg1 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
-XRleg2 leg1 leg2 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
-XRleg3 leg2 leg3 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
-XRleg4 leg3 leg4 0 sky130_fd_pr__res_high_po w=1.41 l=215.56
 
 .control
 set num_threads=1
@@ -661,17 +601,16 @@ def run(folder, name, text):
 
 def decks(header, netlist):
     """Text of the four decks, longest first"""
-    common = {"header": header, "netlist": netlist, "root": ROOT, "load": LOAD, "static": STATIC_INPUT}
-    control1 = LOOP_CONTROL.format(name="loop1", out="x1", stage=1, source="vinp", offset="$reference")
-    control2 = LOOP_CONTROL.format(name="loop2", out="x2", stage=2, source="vstepp", offset="0")
+    common = {"header": header, "netlist": netlist, "root": ROOT}
+    texts = {}
+    for name, stage in STAGES.items():
+        control = LOOP_CONTROL.format(name=name, stage=stage["number"], **stage)
+        texts[name] = LOOP.format(control=control, **stage, **common)
     stop = FIRST_EDGE + len(LEVELS_MV) * loop.PERIOD
-    return {
-        "loop1": LOOP1.format(control=control1, **common),
-        "loop2": LOOP2.format(control=control2, **common),
-        "comparator": COMPARATOR.format(levels=level_source(LEVELS_MV), stop=f"{stop:.6e}", **common),
-        "integrators": INTEGRATORS.format(low_hz=f"{RESISTANCE_HZ:g}", high_hz=f"{SUMMER_HZ:g}",
-                                          band_low=f"{BAND_HZ[0]:g}", band_high=f"{BAND_HZ[1]:g}", **common),
-    }
+    texts["comparator"] = COMPARATOR.format(levels=level_source(LEVELS_MV), stop=f"{stop:.6e}", **common)
+    texts["integrators"] = INTEGRATORS.format(low_hz=f"{RESISTANCE_HZ:g}", high_hz=f"{SUMMER_HZ:g}",
+                                              band_low=f"{BAND_HZ[0]:g}", band_high=f"{BAND_HZ[1]:g}", **common)
+    return texts
 
 
 def loop_parameters(folder, name, output):

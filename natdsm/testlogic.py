@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "natdsm_model.sv")
 LOGIC = os.path.join(ROOT, "rtl", "testcount.sv")
 TOP = os.path.join(ROOT, "benches", "logic", "logic_top.sv")
-MAIN = os.path.join(ROOT, "benches", "logic", "main.cpp")
+MAIN = os.path.join(ROOT, "model", "clock.cpp")
 
 # Timing of one polarity, in clocks from the logic's start
 WAIT = 32
@@ -20,7 +20,7 @@ RUNS_MIN = 1
 
 # Verilator unrolls the model's matrix loops by default, which takes minutes to compile
 VERILATOR_FLAGS = ["--cc", "--exe", "--build", "-Wno-fatal", "--unroll-count", "1", "--unroll-stmts", "1",
-                   "--top-module", "logic_top"]
+                   "--top-module", "logic_top", "--prefix", "Vtop"]
 
 
 def build(folder, model=MODEL, extra=()):
@@ -33,7 +33,7 @@ def build(folder, model=MODEL, extra=()):
     result = subprocess.run(command, capture_output=True, text=True)
     with open(os.path.join(folder, "build.log"), "w") as handle:
         handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
-    executable = os.path.join(folder, "Vlogic_top")
+    executable = os.path.join(folder, "Vtop")
     if result.returncode != 0 or not os.path.isfile(executable):
         raise MeasurementError(f"verilator failed, see {folder}/build.log")
     return executable

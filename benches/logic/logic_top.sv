@@ -9,25 +9,9 @@ module logic_top (
     logic done, pass;
     real vin, x1, x2;
 
-    natdsm_model model (
-        .clk,
-        .test_en,
-        .test_neg,
-        .vin,
-        .bit_out(model_bit),
-        .x1,
-        .x2
-    );
+    natdsm_model model (.*, .bit_out(model_bit));
 
-    testcount logic_under_test (
-        .clk,
-        .test_en,
-        .test_neg,
-        .bit_in,
-        .count,
-        .done,
-        .pass
-    );
+    testcount logic_under_test (.*);
 
     assign bit_in = scripted ? script_bit : model_bit;
 

@@ -9,15 +9,7 @@ module reset_tb;
     logic done, pass;
     integer clock, enable_clock, negative_clock, clocks, seed;
 
-    testcount logic_under_test (
-        .clk,
-        .test_en,
-        .test_neg,
-        .bit_in,
-        .count,
-        .done,
-        .pass
-    );
+    testcount logic_under_test (.*);
 
     // 2.56 MHz, starting low
     always #195.3125 clk = !clk;

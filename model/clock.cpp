@@ -1,13 +1,14 @@
-// Clock for the test-logic runs
+// Verilator clock of the model runs
+// Both builds take the prefix Vtop, so this one main serves the model run and the logic bench.
 #include <memory>
 
-#include "Vlogic_top.h"
+#include "Vtop.h"
 #include "verilated.h"
 
 int main(int argc, char** argv) {
     auto context = std::make_unique<VerilatedContext>();
     context->commandArgs(argc, argv);
-    auto top = std::make_unique<Vlogic_top>(context.get());
+    auto top = std::make_unique<Vtop>(context.get());
 
     // Start low, so that the first edge is a rising one
     top->clk = 0;
