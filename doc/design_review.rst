@@ -46,22 +46,22 @@ The plan was reviewed twice before and during the first transistor version. Each
      - A die with a dead second integrator still counts 160 and 96.
      - Moderate
      - The test logic reports a run check (see S2), and start-up rows catch a dead or misbiased OTA2.
-     - Planted fault ``ib2_open``; rows ``startup_cm`` and ``startup_x2_swing``. The logic is pending.
+     - Planted fault ``ib2_open`` on row ``startup_x2_swing``, and the same patch as ``ib2_open_pass`` on the test logic's row ``testmode_logic_pass_pos``, at every corner. The check's margin is D3.
    * - R8
      - A test_en held high through power-up leaves the counter unknown.
      - Moderate
      - Counter cleared while test_en is low, two-flop synchronisers, test_en at least 20 us after the supply.
-     - ``testmode`` raises test_en 20 us after the supply reaches 90%. The logic and its reset test are pending.
+     - ``testmode`` raises test_en 20 us after the supply reaches 90%. The ``logic`` bench holds test_en high through power-up over eight random-reset seeds in Verilator, and its reset test in Icarus fails on any unknown output (row ``logic_reset``).
    * - R9
      - The comparator's input-dependent decision time moves every DAC edge.
      - Moderate
      - Regeneration time constant held at 100 ps or less.
-     - Row ``comparator_regeneration``. The model's delay law is pending.
+     - Row ``comparator_regeneration``. The model takes the comparator's offset and delay law, t0 + tau·ln(VREF/|v|), from the parameter script's comparator deck at each corner.
    * - R10
      - The model's count agreement of 3 counts has no budget.
      - Moderate
      - Same stimulus and start for both, with the tap, switch and DAC resistances taken from block runs.
-     - Pending with the model.
+     - ``testmode`` runs the transistor record and the model with the same stimulus, entry time and windows; rows ``model_agreement_pos`` and ``model_agreement_neg`` hold the difference at 3 counts or less at every corner, and the rows of E4 compare x1 and x2.
    * - R11
      - One two-cycle record's SQNDR scatters over 8 dB.
      - Moderate
@@ -71,12 +71,12 @@ The plan was reviewed twice before and during the first transistor version. Each
      - If OTA2's CMFB latches at a wrong level, x1 alone closes a first-order loop, the bit toggles, and start-up settles to the wrong level.
      - Serious
      - Start-up is judged against VREF and against the ideal loop's x2 swing, at every corner.
-     - Rows ``startup_cm`` (50 mV at most) and ``startup_x2_swing`` (0.5 at least). The planted fault ``ib2_open`` fails them at tt and slow_cold; at fast_hot the unbiased OTA2 runs on leakage and passes (31 mV, 0.62), which is listed.
+     - Rows ``startup_cm`` (50 mV at most) and ``startup_x2_swing`` (0.5 at least). The planted fault ``ib2_open`` fails ``startup_x2_swing`` at every corner in the CI run named in the README (ratios 0.102, 0.070 and 0.474 at tt, slow_cold and fast_hot, with the extracted integrator1). With the schematic integrator1, fast_hot had passed at 0.62, where the unbiased OTA2 runs on leakage; the margin there is still thin, and the same dead x2 fails the pass row at every corner (fault ``ib2_open_pass``).
    * - S2
      - A die with a dead x2 gets pass = 1 because pass is defined by the count window alone.
      - Serious
      - pass requires the count window and the run check together: three ones in a row at +1/4, three zeros in a row at -1/4.
-     - Rule written in the README's test-mode section. ``testmode`` prints ``run_pos`` and ``run_neg``, the longest runs that the check looks at; its post script, run again on the transistor records of the CI run named in the README (schematic), gave 3 at tt and slow_cold and 4 at fast_hot, at both polarities. The logic and the check on the model are pending.
+     - Rule written in the README's test-mode section and built in ``rtl/testcount.sv``. In the CI run named in the README, ``testmode`` on the extracted integrator1 gave longest runs (``run_pos``, ``run_neg``) of 3 at tt and slow_cold and 4 at fast_hot, at both polarities, and the logic's pass was 1 at every corner. The model sweep in ``doc/pass_rule.md`` shows that the check has no margin (D3).
    * - S3
      - The test taps drove OTA1 through Rtest, so a die with an open Rin or a dead Rin switch passed.
      - Serious
@@ -86,12 +86,12 @@ The plan was reviewed twice before and during the first transistor version. Each
      - After test_neg changes, done and pass still show the previous polarity's result for a few clocks.
      - Moderate
      - done and pass clear when the synchronised test_neg changes; the tester waits four clocks before polling done; one polarity takes 290 clocks with the synchroniser.
-     - Rule written in the README's test-mode section. The logic is pending.
+     - Rule written in the README's test-mode section. The ``logic`` bench changes test_neg and drops test_en in the middle of a count and requires done and pass cleared within four clocks (row ``logic_bench``); the planted fault ``testcount_no_restart`` fails it.
    * - S5
      - A 400 kOhm summer with its strip capacitance adds about 40 ns of delay that the model leaves out.
      - Moderate
      - Ra || Rb = 200 kOhm in four strips a leg, so the kit's strip capacitance is spread along it; the delay sweep runs to 30% T.
-     - ``summer`` prints the 50% delay into the comparator at every corner. The model's summer pole is pending.
+     - ``summer`` prints the 50% delay into the comparator at every corner. The model takes the summer's weights and pole from the parameter script at each corner.
    * - D1
      - The standard-threshold ibias diode put the pin at 0.27 V at slow_cold, so a board sink with 0.3 V of compliance halved every OTA current.
      - Serious
@@ -176,7 +176,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - Benches and faults named devices inside the drawn integrator1, which extraction renumbers.
      - Serious
      - integrator1 and integrator2 have their OTA outputs (otap, otan) and feedback side (x1p, x1n) as separate ports, joined at the top level. loop1 opens the loop there and takes saturation margins from copies of the kit devices biased at labelled nets. noise checks the poly noise on one Rin leg of kit devices alone. ``rin_open`` becomes the layout fault, and ``ib2_open`` was regenerated for the new top-level line.
-     - ``loop1``, ``loop2`` and ``noise`` on the schematic at every corner. The runs on the extracted cell are still to be made (``layout_integrator1`` in ``signoff/pending``).
+     - ``loop1``, ``loop2`` and ``noise`` at every corner, loop1 and noise on the extracted integrator1, in the CI run named in the README.
    * - E2
      - The testmode bench cannot get the model's parameters.
      - Serious
@@ -196,4 +196,4 @@ The plan was reviewed twice before and during the first transistor version. Each
      - CI time is set by the longest record, not the row order.
      - Serious
      - The lock orders the rows longest first. ``.ci/run`` starts the integrator1 configuration beside natdsm's.
-     - The clean-clone CI run named in the README.
+     - The clean-clone CI run named in the README took 106 minutes against the 30 aimed at, set by the extracted integrator1's cost per clock; ``ci_time`` stays in ``signoff/pending`` with the analysis in ``doc/design_notes.md``.

@@ -30,7 +30,7 @@ The loop filter is CIFF with a1/a2 = Rb/Ra = 0.85, chosen by the ideal-loop swee
 | teststring | eight 2.5 kOhm res_high_po units from VREF, taps at 3/8 and 5/8, enable and tap switches |
 | bias | pfet_01v8_lvt diode on ibias, mirrors to 10 uA (ib1) and 2.5 uA (ib2) |
 
-The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, with the reason for each device's size beside it. Each integrator brings its OTA outputs (otap, otan) and its feedback side (C1 or C2, the sensing resistors and the outgoing wires) out as separate ports, which the top level joins, so that a bench opens the loop there without naming a device. The wire loads between blocks are one subcircuit, `top/wires.spice`, which the loop and noise benches use too. The sizes come from gm/ID tables of the kit's devices (`make gmid`) through the scripts `design/size_*.py`, and `tests/test_sizes.py` checks that the cells carry exactly the sizes that the scripts print.
+The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, with the reason for each device's size beside it. Each integrator brings its OTA outputs (otap, otan) and its feedback side (C1 or C2, the sensing resistors and the outgoing wires) out as separate ports, which the top level joins, so that a bench opens the loop there without naming a device. The wire loads between blocks are one subcircuit, `top/wires.spice`, which the loop and noise benches use too. Those benches and the model's parameter decks (`natdsm/params.py`) take their supplies and top-level load, their static input and their noise servo from the same files, `benches/load.spice`, `benches/static_input.spice` and `benches/servo.spice`. The sizes come from gm/ID tables of the kit's devices (`make gmid`) through the scripts `design/size_*.py`, and `tests/test_sizes.py` checks that the cells carry exactly the sizes that the scripts print.
 
 ## Ports
 
@@ -52,7 +52,7 @@ The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd,
 
 ## Results
 
-The figures below come from one CI run: `.ci/run` in a clean clone of commit 35d26b2 with an empty HOME, on 23 December 2026, which ended SIGNOFF PASS for both configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1 and noise use integrator1 extracted from its layout (capacitance only) with every other block as a transistor schematic, loop2's amplifier is the integrator2 schematic, and the block benches (dac, comparator, summer, bias) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrator1, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
+The figures below come from one CI run: `.ci/run` in a clean clone of commit ef1a32f with an empty HOME, started on 23 December 2026, which ended SIGNOFF PASS for both configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1 and noise use integrator1 extracted from its layout (capacitance only) with every other block as a transistor schematic, loop2's amplifier is the integrator2 schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrator1, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
 
 | row | limit | tt | slow_cold | fast_hot | unit | bench | netlist |
 |---|---|---|---|---|---|---|---|
@@ -74,12 +74,13 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit 35d
 | logic_bench | ≤ 0 | 0 |  |  | failures | logic | logic |
 | logic_reset | ≤ 0 | 0 |  |  | outputs | logic | logic |
 | flow_route | ≤ 0 | 0 |  |  | violations | flow | logic |
-| flow_setup_slow | ≥ 0 | 4.316 |  |  | ns | flow | logic |
-| flow_hold_slow | ≥ 0 | 0.6162 |  |  | ns | flow | logic |
-| flow_setup_fast | ≥ 0 | 7.699 |  |  | ns | flow | logic |
-| flow_hold_fast | ≥ 0 | 0.1817 |  |  | ns | flow | logic |
+| flow_setup_slow | ≥ 0 | 4.340 |  |  | ns | flow | logic |
+| flow_hold_slow | ≥ 0 | 0.618 |  |  | ns | flow | logic |
+| flow_setup_fast | ≥ 0 | 7.705 |  |  | ns | flow | logic |
+| flow_hold_fast | ≥ 0 | 0.1822 |  |  | ns | flow | logic |
 | startup_cm | ≤ 50 | 8.81 | 10.64 | 14.48 | mV | startup | extracted integrator1 |
 | startup_x2_swing | ≥ 0.5 | 0.854 | 0.585 | 1.124 | ratio | startup | extracted integrator1 |
+| sine_model_agreement | -3 to 3 | -1.65 |  |  | dB | sine | model and extracted integrator1 |
 | testmode_logic_pass_pos | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
 | testmode_logic_pass_neg | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
 | testmode_logic_done | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
@@ -99,8 +100,11 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit 35d
 | comparator_regeneration | ≤ 100 | 52.28 | 60.35 | 50.22 | ps | comparator | schematic |
 | summer_delay | ≤ 15 | 4.17 | 5.018 | 3.442 | ns | summer | schematic |
 | comparator_delay | ≤ 15 | 1.095 | 1.67 | 0.903 | ns | comparator | schematic |
-
-Two rows were added after that commit and were not judged in that run: `sine_model_agreement` (the model's SQNDR less the transistors' on the four sine records, ±3 dB), whose figure the run printed as -1.65 dB (84.76 dB against 86.42 dB), and the sine bench's time-out, raised from 90 to 150 minutes. After the run, the test logic's clear and restart branches were merged into one; `signoff sim signoff/natdsm.toml logic flow` then gave 0 failures, 0 unknown outputs, 0 route violations and setup and hold slacks of 4.340 and 0.618 ns (slow) and 7.705 and 0.182 ns (fast), and the logic fault still gave 19 failures.
+| teststring_tap_pos | 218.25 to 231.75 | 222.03 | 221.90 | 221.95 | mV | teststring | schematic |
+| teststring_tap_neg | -231.75 to -218.25 | -222.02 | -221.90 | -221.96 | mV | teststring | schematic |
+| teststring_cm | 440 to 460 | 451.40 | 451.11 | 451.89 | mV | teststring | schematic |
+| teststring_leakage | ≤ 10 | 0.0024 | 0.0018 | 0.70 | nA | teststring | schematic |
+| teststring_off_current | ≤ 100 | 0.011 | 0.0045 | 2.29 | nA | teststring | schematic |
 
 integrator1 signed off on its own (`signoff/integrator1.toml`, kind analog) with zero DRC errors in KLayout and Magic, an LVS match in netgen, an area of 50,554 um2 and 2,396 fF of extracted wiring capacitance. Its phase-margin row read 64.59, 72.34 and 57.83 degrees at tt, slow_cold and fast_hot.
 
@@ -108,13 +112,13 @@ Each planted fault was caught in that run:
 
 | fault | patch | row that fails |
 |---|---|---|
-| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing |
+| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing (ratio 0.102, 0.070 and 0.474 at tt, slow_cold and fast_hot) |
 | ib2_open_pass | the same | testmode_logic_pass_pos (pass read 0 at every corner, with counts of 159 to 160 and 97) |
 | rin_contact | one Rin segment's contact left out of the layout script | lvs (integrator1) |
 | c2_unscaled | C2 drawn as C1's six 1 pF units, so tau2 is four times too long | sndr |
 | testcount_no_restart | the test logic restarts only when test_en rises | logic_bench |
 
-The CI run took 104 minutes on this machine's 8 cores (582 minutes of CPU), against the 30 minutes aimed at. The critical path is the four sine records with the extracted integrator1, which ran about 80 minutes each on one thread, beside 60 offset runs and the other benches on a machine loaded to 11 processes, followed by 16 minutes of faults.
+The CI run took 106 minutes on this machine's 8 cores, against the 30 minutes aimed at; the run of commit 35d26b2 before it took 104 minutes and 582 minutes of CPU. The critical path is the four sine records with the extracted integrator1, which ran about 82 minutes each on one thread beside the 60 offset runs and the other benches, followed by 19 minutes of faults. `doc/design_notes.md` gives the per-clock cost of the extracted cell, which sets this time.
 
 ## Test mode
 

@@ -57,7 +57,7 @@ The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (
 
 ## Electrical characteristics
 
-All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit 35d26b2, 23 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from the extracted integrator1 with every other block as a schematic, except where the source says schematic.
+All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit ef1a32f, started 23 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from the extracted integrator1 with every other block as a schematic, except where the source says schematic.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -73,6 +73,10 @@ All figures come from the CI run named in the README (`.ci/run` in a clean clone
 | test-mode count, -1/4 full scale | | 97 | 97 | 97 | ones of 256 | extracted |
 | model count less transistor count | either polarity | 0 | 1 | 1 | counts | model and extracted |
 | pass from the test logic | both polarities | 1 | 1 | 1 | | extracted with the logic through d_cosim |
+| test tap level, differential | each pin loaded by Rin into VCMI, either polarity | 221.90 | 222.03 | 222.03 | mV | schematic |
+| test tap common mode | | 451.11 | 451.40 | 451.89 | mV | schematic |
+| input pin leakage in normal mode | pins swept 0 to 0.9 V | | 0.0024 | 0.70 | nA | schematic |
+| string current in normal mode | | | 0.011 | 2.29 | nA | schematic |
 | OTA1 phase margin | with its R, C and summer load | 57.83 | 64.59 | 72.34 | deg | extracted |
 | OTA1 CMFB phase margin | | 56.91 | 61.01 | 64.14 | deg | extracted |
 | OTA1 loop crossover | | 9.61 | 10.96 | 12.74 | MHz | extracted |
@@ -84,8 +88,8 @@ All figures come from the CI run named in the README (`.ci/run` in a clean clone
 | comparator regeneration time constant | | 50.2 | 52.3 | 60.4 | ps | schematic |
 | DAC switch on-resistance | high and low side | 594.9 | 665.2 | 898.6 | Ohm | schematic |
 | ibias pin voltage | 10 uA sink | 0.76 | 1.11 | 1.50 | V | schematic |
-| test logic setup slack | 2.56 MHz clock constrained at 10 MHz, 5% derate | 4.316 | | 7.699 | ns | logic, slow and fast corners |
-| test logic hold slack | | 0.182 | | 0.616 | ns | logic, slow and fast corners |
+| test logic setup slack | 2.56 MHz clock constrained at 10 MHz, 5% derate | 4.340 | | 7.705 | ns | logic, slow and fast corners |
+| test logic hold slack | | 0.182 | | 0.618 | ns | logic, slow and fast corners |
 
 ## Test mode
 

@@ -88,4 +88,4 @@ The cause is in the loop, not in the statistic. At a DC input of ±1/4 a second-
 
 **The first integrator's time constant sits above the swept range at slow_cold.** The parameter script measures tau_in by AC through the ports of the extracted integrator1, and the CI run gave 1.285 us at tt, 1.570 us at slow_cold and 1.048 us at fast_hot. That is 7% above the 1.2 us design value at tt (C1 reads 6.43 pF with the MIM units' perimeter and the extracted wiring), and 1.31 times it at slow_cold, beyond the x1.24 that the loop sweep covered. The model at slow_cold, with these parameters, still gives 82.4 dB SNDR, and x1 stays inside its swing, so C1 was left as it is. A smaller C1 unit would bring tt back to 1.2 us if a later loop change needs the margin.
 
-**CI time of 104 minutes with the extracted integrator1.** The sine records grew from about 10 to about 80 minutes each when integrator1's extracted netlist replaced its schematic. A 62-clock copy of the CI run's first sine deck at tt, run alone with ngspice's `rusage`, took 34.9 s with the extracted cell and 12.8 s with the schematic, for the same 6,967 and 7,111 time points and about 3.5 iterations each. The matrix load took 25.0 s against 9.0 s: the extraction gives each finger and dummy its own device, 135 MOSFET instances in integrator1 against 23 in the schematic, whose nf fingers ngspice evaluates once. A 202-clock copy took 131 s with the default solver and 116 s with `option klu` (12% less), but the KLU record's bits part from the default's within a few clocks, as any change of rounding does in this loop, so the solver was left as it is. The CI run's 582 minutes of CPU need 73 minutes on 8 cores even with perfect packing, so the 30 minutes aimed at cannot be reached without shortening the locked sine and offset records, which would change their measurements. The time stays on the pending list.
+**CI time of 104 and 106 minutes with the extracted integrator1.** The sine records grew from about 10 to about 80 minutes each when integrator1's extracted netlist replaced its schematic. A 62-clock copy of the CI run's first sine deck at tt, run alone with ngspice's `rusage`, took 34.9 s with the extracted cell and 12.8 s with the schematic, for the same 6,967 and 7,111 time points and about 3.5 iterations each. The matrix load took 25.0 s against 9.0 s: the extraction gives each finger and dummy its own device, 135 MOSFET instances in integrator1 against 23 in the schematic, whose nf fingers ngspice evaluates once. A 202-clock copy took 131 s with the default solver and 116 s with `option klu` (12% less), but the KLU record's bits part from the default's within a few clocks, as any change of rounding does in this loop, so the solver was left as it is. The CI run's 582 minutes of CPU need 73 minutes on 8 cores even with perfect packing, so the 30 minutes aimed at cannot be reached without shortening the locked sine and offset records, which would change their measurements. The time stays on the pending list.
