@@ -131,8 +131,8 @@ wrdata {name}_loop.txt t
 
 * Open the loop at DC by removing the transconductors across this OTA's capacitors, and take
 * the incremental gain at each operating point from a 1 Hz AC run.
-alter @gdc{stage}p[gain] = 0
-alter @gdc{stage}n[gain] = 0
+alter @gdc{number}p[gain] = 0
+alter @gdc{number}n[gain] = 0
 alter iprp acmag = 0
 alter iprn acmag = 0
 alter {source} acmag = 1
@@ -604,7 +604,7 @@ def decks(header, netlist):
     common = {"header": header, "netlist": netlist, "root": ROOT}
     texts = {}
     for name, stage in STAGES.items():
-        control = LOOP_CONTROL.format(name=name, stage=stage["number"], **stage)
+        control = LOOP_CONTROL.format(name=name, **stage)
         texts[name] = LOOP.format(control=control, **stage, **common)
     stop = FIRST_EDGE + len(LEVELS_MV) * loop.PERIOD
     texts["comparator"] = COMPARATOR.format(levels=level_source(LEVELS_MV), stop=f"{stop:.6e}", **common)
