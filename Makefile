@@ -3,8 +3,11 @@ PYTHON ?= python3
 CONFIG := signoff/natdsm.toml
 GMID := build/gmid/pfet_01v8_lvt_fast_hot.pkl
 SIZERS := $(wildcard design/size_*.py)
+LAYOUT_GDS := build/gds/integrator1.gds
+NETLIST := build/netlist/integrator1.spice
+MODEL := build/model/natdsm_run
 
-.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout layout-png noise-plot model pass-rule flow
+.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout netlist layout-png spectrum-png noise-plot model pass-rule flow
 
 all: gmid sizes
 
@@ -33,10 +36,16 @@ test: build/requirements.stamp $(GMID)
 	$(PYTHON) -m pytest -q
 
 # Whole modulator at typical: test-mode counts, then a -6 dBFS sine with its spectrum
-demo: build/requirements.stamp
-	signoff sim $(CONFIG) testmode --corner tt
-	signoff sim $(CONFIG) sine --corner tt
-	$(PYTHON) design/plot_spectrum.py build/signoff/natdsm.sim.sine/spec/sine/tt/bits.txt doc/spectrum.png
+DEMO := build/demo
+demo: build/requirements.stamp $(NETLIST) $(MODEL)
+	signoff sim $(CONFIG) testmode --corner tt --out $(DEMO)/testmode
+	signoff sim $(CONFIG) sine --corner tt --out $(DEMO)/sine
+	$(PYTHON) design/plot_spectrum.py $(DEMO)/sine/spec/sine/tt/bits.txt $(DEMO)/spectrum.png
+
+# The datasheet's spectrum, from the sine bench's records at typical of a sign-off run
+SPECTRUM_BITS ?= build/signoff/natdsm/spec/sine/tt/bits.txt
+spectrum-png: build/requirements.stamp
+	$(PYTHON) design/plot_spectrum.py $(SPECTRUM_BITS) doc/spectrum.png
 
 # Block benches at slow_hot and fast_cold, recorded in doc/crossings.md
 crossings: build/requirements.stamp
@@ -47,25 +56,31 @@ signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # Layout of the first integrator, drawn from its schematic, and its plot
-LAYOUT_GDS := build/gds/integrator1.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/integrator1.tcl cells/integrator1.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl </dev/null
 	@test -f $@
 
+# Netlist that sign-off simulates: Magic's capacitance-only extraction with exact parallel copies merged
+netlist: $(NETLIST)
+# Extract through a configuration without the extracted key, which would hand back this netlist
+$(NETLIST): $(LAYOUT_GDS) layout/extract.toml natdsm/merge.py natdsm/netlist.py
+	signoff extract layout/extract.toml integrator1 --to build/extracted
+	mkdir -p $(dir $@)
+	$(PYTHON) -m natdsm.merge build/extracted/integrator1.spice $@ --cell integrator1
+
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/integrator1_layout.png
 
 # Input noise density at tt and 125 C, a .noise estimate on the extracted integrator1
 NOISE_RUN := build/signoff/noise_plot
-noise-plot: build/requirements.stamp $(LAYOUT_GDS)
+noise-plot: build/requirements.stamp $(NETLIST)
 	signoff sim $(CONFIG) noise --corner tt --out $(NOISE_RUN)
 	$(PYTHON) design/plot_noise.py $(NOISE_RUN)/spec/noise/tt_temp_125/noise_density.txt doc/noise_density.png \
 		"tt at 125 C, extracted integrator1"
 
 # Real-number model (section: model)
-MODEL := build/model/natdsm_run
 MODEL_SOURCES := model/natdsm_model.sv model/natdsm_run.sv model/clock.cpp
 
 # Loops stay rolled, because unrolled matrix products take Verilator minutes

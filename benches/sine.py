@@ -140,6 +140,9 @@ def main():
     np.savetxt(os.path.join(folder, "bits.txt"), np.array(records).T, fmt="%d")
     transistors = measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=records)
     print(f"sqndr_db = {transistors:.2f}", flush=True)
+    levels = [2 * np.asarray(bits, dtype=float) - 1 for bits in records]
+    print(f"hd2_dbc = {measure.harmonic_dbc(levels, SIGNAL_BIN, 2):.2f}")
+    print(f"hd3_dbc = {measure.harmonic_dbc(levels, SIGNAL_BIN, 3):.2f}")
 
     # Run the model on the same records
     modelled = model_records(os.path.join(folder, params.FILE), folder)

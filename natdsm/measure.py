@@ -94,6 +94,20 @@ def sqndr_db(bits, signal_bin, band_bins, records=None):
     return sqndr_db_levels([2 * _bits(stream) - 1 for stream in streams], signal_bin, band_bins)
 
 
+def harmonic_dbc(records, signal_bin, order):
+    """Power of a coherent tone's harmonic against the tone, in dB, from the records' mean spectrum
+
+    Both are read at their own bin, so the Hann window's spread cancels in the ratio. A harmonic
+    under the noise floor reads the floor.
+    """
+    if len(records) == 0 or order < 2:
+        raise MeasurementError("harmonic needs records and an order of 2 or more")
+    power = np.mean([spectrum(_levels(record)) for record in records], axis=0)
+    if signal_bin < 1 or order * signal_bin >= power.size:
+        raise MeasurementError(f"harmonic {order} of bin {signal_bin} lies outside the record")
+    return float(10 * np.log10(power[order * signal_bin] / power[signal_bin]))
+
+
 def tone_amplitude(levels, signal_bin):
     """Amplitude of a coherent tone in a record (Hann window, three bins)"""
     array = _levels(levels)

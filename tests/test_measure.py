@@ -383,3 +383,24 @@ def test_wave_reads_complex_vector():
     frequency, ratio = wave.read("tests/cases/wrdata_complex.txt", ["frequency", "t"])
     assert list(frequency) == [1.0, 10.0, 100.0]
     assert list(ratio) == [100 - 1j, 10 - 5j, 0.1 - 0.5j]
+
+
+# Harmonics of a coherent tone
+
+def test_harmonic_dbc_known_tones():
+    clocks = 4096
+    phase = 2 * np.pi * np.arange(clocks) / clocks
+    records = [0.5 * np.sin(8 * phase + shift) + 0.005 * np.sin(16 * phase) + 0.0005 * np.cos(24 * phase)
+               for shift in (0.0, 1.0)]
+    assert measure.harmonic_dbc(records, 8, 2) == pytest.approx(-40.0, abs=0.01)
+    assert measure.harmonic_dbc(records, 8, 3) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonic_dbc_rejects_bad_input():
+    record = np.sin(2 * np.pi * 8 * np.arange(64) / 64)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_dbc([], 8, 2)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_dbc([record], 8, 1)
+    with pytest.raises(MeasurementError):
+        measure.harmonic_dbc([record], 8, 5)

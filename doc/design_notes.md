@@ -70,6 +70,21 @@ Figures in this section are schematic simulations with `signoff sim`, at the cor
 
 **Offset margin, result.** `signoff sim signoff/natdsm.toml offset --corner tt,slow_cold,fast_hot` on the extracted integrator1 (every other block schematic), 20 mismatch samples a corner, gave mean - 3 sigma / mean + 3 sigma of -8.10 / +7.66 mV at tt, -8.18 / +7.87 mV at slow_cold and -8.68 / +8.29 mV at fast_hot. That is inside the ±12 mV aimed at, so the input pair was left as it is and no second attempt was needed. The -13.1 mV of the first version came from late decisions, not from the circuit.
 
+## Drawn integrator1
+
+**Extracted integrator1 three times as costly a clock as its schematic.** Magic's extraction gives each finger and dummy its own instance (135 MOSFETs for the schematic's 23). `make netlist` now merges exact parallel copies (model, gate, bulk, source/drain pair, W and L) into one instance with `m=N mult=N`, 27 MOSFETs in all. Both parameters are needed, because the kit scales mismatch by 1/sqrt(l·w·mult) and `m` alone would share one draw among the N fingers. ngspice's `m` also multiplies the areas and perimeters on its line, so each merged line carries its nets' summed areas and perimeters divided by N, and `natdsm/merge.py` refuses a merge that changes any net's total. The two netlists were run side by side on the drawn cell of commit 4749b94, one corner at a time with `signoff sim` on a machine shared with two other workers:
+
+| bench | corner | Magic's extraction | merged | time, extraction / merged |
+|---|---|---|---|---|
+| loop1 | tt, slow_cold, fast_hot | pm 64.59, 72.34, 57.83 deg; cm pm 61.01, 64.14, 56.91 deg | the same to every printed digit | |
+| startup | tt | settle 2.534 us, cm error 8.81 mV, x2 swing 0.854 | the same | 34.6 / 20.0 s |
+| noise | tt at 125 C | 19.246 uVrms (.noise estimate) | 19.246 uVrms (.noise estimate) | 4.1 / 3.4 s |
+| offset | tt, 20 seeds | mean -0.22 mV, sigma 2.63 mV | mean -0.46 mV, sigma 2.11 mV | 339 / 240 s |
+
+loop1's complex loop gain, differential and common mode, agreed within 2.1e-8 of its magnitude at every one of the 181 frequencies from 1 Hz to 1 GHz and at every corner, so the merge moves no capacitance. The offset samples differ seed by seed (correlation 0.16), because the merged netlist draws one mismatch value for each merged device instead of one a finger. The sigmas agree within their sampling error: their variance ratio of 0.64 lies inside the 95% interval of an F(19, 19) ratio (0.40 to 2.53).
+
+**signoff extract hands back the project's netlist.** With `extracted` set, `signoff extract` writes the netlist that the key names rather than Magic's, so a merge driven by the sign-off configuration would read its own output. `make netlist` extracts through `layout/extract.toml`, which lists the drawn cell without the key.
+
 ## Model and test logic
 
 **Verilator build time.** The model advances each sub-step by one matrix exponential of the loop, and with Verilator's default loop unrolling the build took 6.5 to 7.7 minutes. `--unroll-count 1` (and `--unroll-stmts 1` for the logic bench) keeps the loops rolled, and the build takes 13 to 35 s.
