@@ -1,6 +1,5 @@
 # integrator1 layout
 
-# Coordinates are Magic internal units (5 nm) throughout.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set schematic $root/cells/integrator1.spice
 set gds_out $root/build/gds/integrator1.gds
@@ -14,39 +13,20 @@ cd $work
 units internal
 snap internal
 
+# Work in Magic internal units (5 nm), with the mirror axis at x = 0
 set PITCH 96
 set BAR 64
+set LINE 80
 set ISLAND_GAP 240
-set TIER_GAP 400
-set WELL_GAP 600
 set TRACK 80
 set TRACK_PITCH 160
-set LINE 76
-set LINE_PITCH 140
 
 proc note {text} { puts stdout "integrator1: $text"; flush stdout }
 proc fail {text} { puts stderr "integrator1: $text"; flush stderr; exit 1 }
-
-# Side of a differential net: p first, shared nets between, n last
-proc side {net} {
-    switch -- [string index $net end] {
-        p { return 0 }
-        n { return 2 }
-    }
-    return 1
-}
-
-proc by_side {nets} {
-    set ranked {}
-    foreach net $nets { lappend ranked [list [side $net] $net] }
-    set out {}
-    foreach item [lsort -integer -index 0 $ranked] { lappend out [lindex $item 1] }
-    return $out
-}
-
 proc um {value} { return [expr {int(round($value * 200.0))}] }
 proc min {a b} { expr {$a < $b ? $a : $b} }
 proc max {a b} { expr {$a > $b ? $a : $b} }
+proc middle {a b} { expr {($a + $b) / 2} }
 
 # Read the schematic
 set devices [dict create]
@@ -65,17 +45,10 @@ foreach line [split [read $fh] \n] {
     set nets {}
     set params [dict create]
     foreach word [lrange $words 1 end] {
-        if {[string first = $word] > 0} {
-            lassign [split $word =] key value
-            dict set params [string tolower $key] $value
-        } else {
-            lappend nets $word
-        }
+        if {[regexp {^(\w+)=(.*)$} $word -> key value]} { dict set params [string tolower $key] $value } else { lappend nets $word }
     }
-    set name [lindex $words 0]
-    dict set devices $name [dict create model [lindex $nets end] \
-        nets [lrange $nets 0 end-1] params $params]
-    foreach net [lrange $nets 0 end-1] { dict lappend netuse $net $name }
+    dict set devices [lindex $words 0] [dict create model [lindex $nets end] nets [lrange $nets 0 end-1] params $params]
+    foreach net [lrange $nets 0 end-1] { dict lappend netuse $net [lindex $words 0] }
 }
 close $fh
 note "[dict size $devices] devices, ports $ports"
@@ -84,31 +57,55 @@ proc dev {name key} {
     global devices
     if {![dict exists $devices $name]} { fail "no device $name in the schematic" }
     set entry [dict get $devices $name]
-    switch -- $key {
-        model { return [dict get $entry model] }
-        nets { return [dict get $entry nets] }
-        default { return [dict get $entry params $key] }
-    }
+    if {$key in {model nets}} { return [dict get $entry $key] }
+    return [dict get $entry params $key]
 }
 
-# Generated cells and their shapes
-set cells [dict create]
+# Tell whether a net leaves a group of devices
+proc leaves {net members} {
+    global netuse ports
+    foreach user [dict get $netuse $net] { if {$user ni $members} { return 1 } }
+    return [expr {$net in $ports}]
+}
 
-proc mag_rects {path} {
-    set fh [open $path]
-    set layer ""
-    set scaled 0
-    set out [dict create]
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^magscale 1 2} $line]} { set scaled 1 }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend out $layer [list $a $b $c $d]
+# Find a net's differential twin (dp and dn, rinp2 and rinn2)
+proc twin {net} {
+    if {[regexp {^(.*)([pn])(\d*)$} $net -> stem side index]} {
+        set other $stem[string map {p n n p} $side]$index
+        if {[dict exists $::netuse $other]} { return $other }
+    }
+    return $net
+}
+
+# Order nets as a mirror: p nets, shared nets, then the n twins reversed
+proc mirrored {nets} {
+    set top {}
+    set middle {}
+    set bottom {}
+    foreach net $nets {
+        set other [twin $net]
+        if {$other eq $net} {
+            lappend middle $net
+        } elseif {[regexp {p\d*$} $net]} {
+            lappend top $net
+            if {$other in $nets} { set bottom [linsert $bottom 0 $other] }
+        } elseif {$other ni $nets} {
+            set bottom [linsert $bottom 0 $net]
         }
     }
-    close $fh
-    if {!$scaled} { fail "$path is not in internal units" }
-    return $out
+    return [concat $top $middle $bottom]
+}
+
+# Bound and grow boxes
+proc bbox_of {rects} {
+    set rects [lsearch -all -inline -not $rects {}]
+    if {$rects eq ""} { return "" }
+    return [lmap k {0 1 2 3} f {min min max max} { tcl::mathfunc::$f {*}[lmap rect $rects { lindex $rect $k }] }]
+}
+
+proc grow {box d} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
 }
 
 proc clusters {rects} {
@@ -119,42 +116,18 @@ proc clusters {rects} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $rects $j] bx1 by1 bx2 by2
             if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
-                set ri $i
-                while {$up($ri) != $ri} { set ri $up($ri) }
-                set rj $j
-                while {$up($rj) != $rj} { set rj $up($rj) }
+                for {set ri $i} {$up($ri) != $ri} {set ri $up($ri)} {}
+                for {set rj $j} {$up($rj) != $rj} {set rj $up($rj)} {}
                 if {$ri != $rj} { set up($rj) $ri }
             }
         }
     }
-    set boxes [dict create]
+    set groups [dict create]
     for {set i 0} {$i < $count} {incr i} {
-        set r $i
-        while {$up($r) != $r} { set r $up($r) }
-        set box [lindex $rects $i]
-        if {[dict exists $boxes $r]} { set box [union [dict get $boxes $r] $box] }
-        dict set boxes $r $box
+        for {set r $i} {$up($r) != $r} {set r $up($r)} {}
+        dict lappend groups $r [lindex $rects $i]
     }
-    return [dict values $boxes]
-}
-
-proc union {a b} {
-    if {$a eq ""} { return $b }
-    if {$b eq ""} { return $a }
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [list [min $ax1 $bx1] [min $ay1 $by1] [max $ax2 $bx2] [max $ay2 $by2]]
-}
-
-proc bbox_of {rects} {
-    set box ""
-    foreach rect $rects { set box [union $box $rect] }
-    return $box
-}
-
-proc area {box} {
-    lassign $box x1 y1 x2 y2
-    return [expr {wide($x2 - $x1) * ($y2 - $y1)}]
+    return [lmap {root group} $groups { bbox_of $group }]
 }
 
 proc layers {shapes names} {
@@ -166,40 +139,41 @@ proc layers {shapes names} {
 }
 
 # Make one device cell with the kit's generator and read its shapes back
+set cells [dict create]
 proc gen {device params} {
     global cells
     set key [list $device $params]
     if {[dict exists $cells $key]} { return [dict get $cells $key] }
-    set full [magic::gencell_defaults $device sky130 $params]
-    set full [sky130::${device}_check $full]
+    set full [sky130::${device}_check [magic::gencell_defaults $device sky130 $params]]
     set name [magic::gencell_makecell sky130::$device {*}$full]
     writeall force $name
-    set shapes [mag_rects $name.mag]
-    set all {}
-    dict for {layer rects} $shapes {
-        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    set fh [open $name.mag]
+    set shapes [dict create]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { dict lappend shapes $layer [list $a $b $c $d] }
     }
-    set info [dict create name $name shapes $shapes bbox [bbox_of $all]]
+    close $fh
+    set info [dict create name $name shapes $shapes bbox [bbox_of [layers $shapes [lsearch -all -inline -not [dict keys $shapes] checkpaint]]]]
 
-    # The guard ring's metal1 lies 0.03 um outside its li, and every other
+    # Find the ring, whose metal1 lies 0.03 um outside its li; every other
     # metal1 piece sits well inside it
     set li [bbox_of [layers $shapes locali]]
     if {$li ne ""} {
         lassign $li x1 y1 x2 y2
-        set ring [list [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] [expr {$y2 + 6}]]
         set inner {}
         foreach box [clusters [layers $shapes {metal1 viali}]] {
             lassign $box a b c d
             if {$a > $x1 + 50 && $c < $x2 - 50 && $b > $y1 + 50 && $d < $y2 - 50} { lappend inner $box }
         }
-        dict set info ring $ring
+        dict set info ring [grow $li 6]
         dict set info m1 $inner
     }
     dict set cells $key $info
     return $info
 }
 
-# Orientation transforms of a box placed at X Y
+# Transform a box placed at X Y
 proc place_box {box orient X Y} {
     lassign $box x1 y1 x2 y2
     switch -- $orient {
@@ -210,51 +184,76 @@ proc place_box {box orient X Y} {
     fail "orientation $orient"
 }
 
-proc center {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
-}
-
-proc largest {boxes} {
-    set best ""
-    foreach box $boxes {
-        if {$best eq "" || [area $box] > [area $best]} { set best $box }
-    }
-    return $best
-}
-
-proc sort_x {boxes} { return [lsort -integer -index 0 $boxes] }
-
-# A tier is a list of primitives in its own coordinates:
-#   inst CELL ORIENT X Y, rect LAYER BOX, via TYPE X Y, bar NET Y XRIGHT [LAYER]
-proc tier_bbox {prims} {
+# Bound a block, a list of primitives in its own coordinates: inst CELL
+# ORIENT X Y, rect LAYER BOX, via TYPE X Y, label NET X Y LAYER, and bar NET
+# Y X1 X2 LAYER, a horizontal wire later carried on to its net's trunks
+proc block_bbox {prims} {
     set box ""
     foreach prim $prims {
         switch -- [lindex $prim 0] {
             inst {
                 lassign $prim kind info orient X Y
-                set box [union $box [place_box [dict get $info bbox] $orient $X $Y]]
+                set box [bbox_of [list $box [place_box [dict get $info bbox] $orient $X $Y]]]
             }
-            rect { set box [union $box [lindex $prim 2]] }
+            rect { set box [bbox_of [list $box [lindex $prim 2]]] }
         }
     }
     return $box
 }
 
-# MOS rows
-# A finger token +DEV has the source on its left, -DEV the drain, and D is
-# a dummy tied to the bulk; it must sit at an island edge. An island
-# {fill DEV N} is N dummy fingers of DEV's size with every terminal on the bulk.
+proc size {prims} {
+    lassign [block_bbox $prims] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Place a block with its lower-left corner at X Y, or its mirror image
+# across the axis, and return the box from X Y
+set drawn {}
+proc put {prims X Y {flip 0}} {
+    global drawn
+    lassign [block_bbox $prims] x1 y1 x2 y2
+    set dx [expr {$flip ? $x1 - $X : $X - $x1}]
+    set dy [expr {$Y - $y1}]
+    set sign [expr {$flip ? -1 : 1}]
+    foreach prim $prims {
+        lassign $prim kind
+        switch -- $kind {
+            inst {
+                lassign $prim kind info orient px py
+                if {$flip} { set orient [dict get {0 h h 0} $orient] }
+                lappend drawn [list inst $info $orient [expr {$sign * $px + $dx}] [expr {$py + $dy}]]
+            }
+            rect {
+                lassign $prim kind layer box
+                lassign $box bx1 by1 bx2 by2
+                if {$flip} { lassign [list [expr {-$bx2}] [expr {-$bx1}]] bx1 bx2 }
+                lappend drawn [list rect $layer [list [expr {$bx1 + $dx}] [expr {$by1 + $dy}] [expr {$bx2 + $dx}] [expr {$by2 + $dy}]]]
+            }
+            via - label {
+                lassign $prim kind what px py layer
+                lappend drawn [list $kind $what [expr {$sign * $px + $dx}] [expr {$py + $dy}] {*}[expr {$kind eq "label" ? $layer : ""}]]
+            }
+            bar {
+                lassign $prim kind net py bx1 bx2 layer
+                if {$flip} { lassign [list [expr {-$bx2}] [expr {-$bx1}]] bx1 bx2 }
+                lappend drawn [list bar $net [expr {$py + $dy}] [expr {$bx1 + $dx}] [expr {$bx2 + $dx}] $layer]
+            }
+        }
+    }
+    return [list $X $Y [expr {$X + $x2 - $x1}] [expr {$Y + $y2 - $y1}]]
+}
+
+proc centre {prims Y} { return [put $prims [expr {-[lindex [size $prims] 0] / 2}] $Y] }
+
+# Check an island's fingers
+# A finger token +DEV has the source on its left, -DEV the drain, and D is a
+# dummy tied to the bulk at an island edge. An island {fill DEV N} is N
+# dummy fingers of DEV's size with every terminal on the bulk.
 set fingers_drawn [dict create]
 
-proc mos_fingers {tokens} {
+proc mos_fingers {tokens {ref ""}} {
     global fingers_drawn
-    set ref ""
-    foreach token $tokens {
-        if {$token ne "D"} { set ref [string range $token 1 end]; break }
-    }
-    if {$ref eq ""} { fail "island $tokens has no device" }
-    set model [dev $ref model]
+    if {$ref eq ""} { set ref [string range [lindex $tokens [lsearch -not $tokens D]] 1 end] }
     set per [expr {[dev $ref w] / [dev $ref nf]}]
     set bulk [lindex [dev $ref nets] 3]
     set fingers {}
@@ -265,16 +264,12 @@ proc mos_fingers {tokens} {
         }
         set name [string range $token 1 end]
         lassign [dev $name nets] drain gate source body
-        if {[dev $name model] ne $model || abs([dev $name w] / [dev $name nf] - $per) > 1e-6
+        if {[dev $name model] ne [dev $ref model] || abs([dev $name w] / [dev $name nf] - $per) > 1e-6
                 || [dev $name l] != [dev $ref l] || $body ne $bulk} {
             fail "$name does not match $ref in island $tokens"
         }
         dict incr fingers_drawn $name
-        if {[string index $token 0] eq "+"} {
-            lappend fingers [list $source $drain $gate]
-        } else {
-            lappend fingers [list $drain $source $gate]
-        }
+        lappend fingers [expr {[string index $token 0] eq "+" ? [list $source $drain $gate] : [list $drain $source $gate]}]
     }
 
     # Neighbouring fingers share their stripe, so its net must agree
@@ -283,20 +278,20 @@ proc mos_fingers {tokens} {
             fail "fingers $k and [expr {$k + 1}] of island $tokens disagree on their shared stripe"
         }
     }
-    return [list $model $per [dev $ref l] $bulk $fingers]
+    return [list [dev $ref model] $per [dev $ref l] $bulk $fingers]
 }
 
-proc mos_row {islands} {
+# Draw a MOS row of islands
+# S/D nets get tracks over the diffusion and gate nets slots above and below
+# it: p nets above, their n twins mirrored below, shared nets between or,
+# for gates, on both sides. BOTH puts every gate on both sides, so that the
+# input pair's vgp and vgn each see the row's top and bottom edges.
+proc mos_row {islands {both 0}} {
     global PITCH BAR ISLAND_GAP
     set specs {}
     foreach island $islands {
         if {[lindex $island 0] eq "fill"} {
-            lassign $island kind ref count
-            set saved $::fingers_drawn
-            lassign [mos_fingers [list +$ref]] model per l bulk
-            set ::fingers_drawn $saved
-            set fingers [lrepeat $count [list $bulk $bulk D]]
-            lappend specs [list fill $model $per $l $bulk $fingers]
+            lappend specs [list fill {*}[mos_fingers [lrepeat [lindex $island 2] D] [lindex $island 1]]]
         } else {
             lappend specs [list active {*}[mos_fingers $island]]
         }
@@ -304,51 +299,53 @@ proc mos_row {islands} {
     lassign [lindex $specs 0] kind model per l bulk
     set pmos [string match *pfet* $model]
     foreach spec $specs {
-        if {[string match *pfet* [lindex $spec 1]] != $pmos} { fail "row mixes polarities" }
-        if {abs([lindex $spec 2] - $per) > 1e-6} { fail "row mixes finger widths" }
+        if {[string match *pfet* [lindex $spec 1]] != $pmos || abs([lindex $spec 2] - $per) > 1e-6} {
+            fail "row mixes polarities or finger widths"
+        }
     }
 
-    # Sort the nets onto S/D and gate slots
+    # Sort the nets onto S/D tracks and gate slots
     set sd_nets {}
     set gate_nets {}
     foreach spec $specs {
         lassign $spec kind model per l bulk fingers
         if {$kind eq "fill"} continue
-        set stripes [list [lindex $fingers 0 0]]
-        foreach finger $fingers { lappend stripes [lindex $finger 1] }
-        set last [expr {[llength $stripes] - 1}]
-        for {set k 0} {$k <= $last} {incr k} {
-            set net [lindex $stripes $k]
-            if {($k == 0 || $k == $last) && $net eq $bulk} continue
-            if {$net ni $sd_nets} { lappend sd_nets $net }
+        set nf [llength $fingers]
+        set stripes [list [lindex $fingers 0 0] {*}[lmap finger $fingers { lindex $finger 1 }]]
+        foreach net $stripes k [lsearch -all $stripes *] {
+            if {!($net eq $bulk && ($k == 0 || $k == $nf)) && $net ni $sd_nets} { lappend sd_nets $net }
         }
         foreach finger $fingers {
             set gate [lindex $finger 2]
             if {$gate ne "D" && $gate ni $gate_nets} { lappend gate_nets $gate }
         }
     }
-    set gate_slot [dict create]
-    set index 0
-    foreach net $gate_nets {
-        dict set gate_slot $net [list [expr {$index % 2 ? "bottom" : "top"}] [expr {$index / 2}]]
-        incr index
+    set sd_nets [mirrored $sd_nets]
+    set count [llength $sd_nets]
+    set span [expr {$count * $BAR + ($count - 1) * ($PITCH - $BAR)}]
+    if {$span > [um $per]} { fail "$count S/D nets do not fit a [format %.2f $per] um finger" }
+    set sd_y [dict create]
+    foreach net $sd_nets k [lsearch -all $sd_nets *] { dict set sd_y $net [expr {$span / 2 - $BAR / 2 - $k * $PITCH}] }
+    set slots [dict create top {} bottom {}]
+    foreach net [mirrored $gate_nets] {
+        if {$both || [twin $net] eq $net || [regexp {p\d*$} $net]} { dict lappend slots top $net }
+        if {!$both && [twin $net] eq $net} {
+            dict lappend slots bottom $net
+        } elseif {$both || ![regexp {p\d*$} $net]} {
+            dict set slots bottom [linsert [dict get $slots bottom] 0 $net]
+        }
     }
-    set depth [max 1 [expr {([llength $gate_nets] + 1) / 2}]]
+    set depth [max 1 [max [llength [dict get $slots top]] [llength [dict get $slots bottom]]]]
 
     # Size the guard ring for the gate slots, from a first cell drawn at the
     # defaults. The ring gets metal1 on its sides only, because with all four
     # the generator's mcon arrays collide at the corners (ct.2, m1.1).
-    set base [dict create w $per l $l topc 1 botc 1 guard 1 \
-        viagb 0 viagt 0 viagl 100 viagr 100]
+    set base [dict create w $per l $l topc 1 botc 1 guard 1 viagb 0 viagt 0 viagl 100 viagr 100]
     set probe [gen $model [dict merge $base [dict create nf [llength [lindex $specs 0 5]]]]]
-    set ring [dict get $probe ring]
-    set pad_top ""
-    foreach box [dict get $probe m1] {
-        if {[lindex $box 1] > 0} { set pad_top [lindex $box 1] }
-    }
+    set pad_top [tcl::mathfunc::max {*}[lmap box [dict get $probe m1] { lindex $box 1 }]]
     set poly_top [lindex [bbox_of [layers [dict get $probe shapes] poly]] 3]
     set landing [expr {$pad_top + ($depth - 1) * $PITCH + $BAR}]
-    set ring_mid [max [expr {[lindex $ring 3] - 23}] [expr {$landing + 60 + 23}]]
+    set ring_mid [max [expr {[lindex [dict get $probe ring] 3] - 23}] [expr {$landing + 60 + 23}]]
     dict set base set_y_to_guard [expr {($ring_mid - $poly_top) / 200.0}]
 
     set prims {}
@@ -360,29 +357,21 @@ proc mos_row {islands} {
         lassign $spec kind model per l bulk fingers
         set nf [llength $fingers]
         set info [gen $model [dict merge $base [dict create nf $nf]]]
-        set ring [dict get $info ring]
-        set stripes {}
-        set tops {}
-        set bottoms {}
-        foreach box [dict get $info m1] {
+        set X [expr {$cursor - [lindex [dict get $info ring] 0]}]
+        set terminals [dict create stripe {} top {} bottom {}]
+        foreach box [lsort -integer -index 0 [dict get $info m1]] {
             lassign $box x1 y1 x2 y2
-            if {$y1 < 0 && $y2 > 0} { lappend stripes $box } elseif {$y1 > 0} { lappend tops $box } else { lappend bottoms $box }
+            dict lappend terminals [expr {$y1 < 0 && $y2 > 0 ? "stripe" : $y1 > 0 ? "top" : "bottom"}] [place_box $box 0 $X 0]
         }
-        set stripes [sort_x $stripes]
-        set tops [sort_x $tops]
-        set bottoms [sort_x $bottoms]
-        if {[llength $stripes] != $nf + 1 || [llength $tops] != $nf || [llength $bottoms] != $nf} {
+        if {[llength [dict get $terminals stripe]] != $nf + 1 || [llength [dict get $terminals top]] != $nf} {
             fail "unexpected terminals in [dict get $info name]"
         }
-        set X [expr {$cursor - [lindex $ring 0]}]
         lappend prims [list inst $info 0 $X 0]
-        set ring [place_box $ring 0 $X 0]
+        set ring [place_box [dict get $info ring] 0 $X 0]
         lassign $ring rx1 ry1 rx2 ry2
         lappend rings $ring
         set cursor [expr {$rx2 + $ISLAND_GAP}]
-        if {$pmos} {
-            lappend wells [place_box [bbox_of [layers [dict get $info shapes] nwell]] 0 $X 0]
-        }
+        if {$pmos} { lappend wells [place_box [bbox_of [layers [dict get $info shapes] nwell]] 0 $X 0] }
 
         # Tie a dummy island to its ring as one piece of metal1
         if {$kind eq "fill"} {
@@ -390,318 +379,209 @@ proc mos_row {islands} {
             continue
         }
 
-        set nets [list [lindex $fingers 0 0]]
-        foreach finger $fingers { lappend nets [lindex $finger 1] }
-        for {set k 0} {$k <= $nf} {incr k} {
-            lassign [place_box [lindex $stripes $k] 0 $X 0] sx1 sy1 sx2 sy2
-            set net [lindex $nets $k]
-            if {$k == 0 && $net eq $bulk} {
+        # Tie the stripes to their tracks, or to the ring
+        set nets [list [lindex $fingers 0 0] {*}[lmap finger $fingers { lindex $finger 1 }]]
+        foreach net $nets box [dict get $terminals stripe] k [lsearch -all $nets *] {
+            lassign $box sx1 sy1 sx2 sy2
+            if {$net eq $bulk && $k == 0} {
                 lappend prims [list rect metal1 [list $rx1 $sy1 $sx2 $sy2]]
-                continue
-            }
-            if {$k == $nf && $net eq $bulk} {
+            } elseif {$net eq $bulk && $k == $nf} {
                 lappend prims [list rect metal1 [list $sx1 $sy1 $rx2 $sy2]]
-                continue
-            }
-            set cx [expr {($sx1 + $sx2) / 2}]
-            lappend prims [list via via1 $cx [list sd $net]]
-            dict lappend bars [list sd $net] $cx
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            lassign [lindex $fingers $k] left right gate
-            lassign [place_box [lindex $tops $k] 0 $X 0] px1 py1 px2 py2
-            if {$gate eq "D"} {
-                if {$k == 0} {
-                    lappend prims [list rect metal1 [list $rx1 $py1 $px2 $py2]]
-                } elseif {$k == $nf - 1} {
-                    lappend prims [list rect metal1 [list $px1 $py1 $rx2 $py2]]
-                } else {
-                    fail "dummy finger inside an island"
-                }
-                continue
-            }
-            lassign [dict get $gate_slot $gate] side slot
-            set cx [expr {($px1 + $px2) / 2}]
-            if {$side eq "top"} {
-                set y1 [expr {$py1 + $slot * $PITCH}]
-                lappend prims [list rect metal1 [list $px1 $py1 $px2 [expr {$y1 + $BAR}]]]
             } else {
-                lassign [place_box [lindex $bottoms $k] 0 $X 0] px1 py1 px2 py2
-                set y1 [expr {$py2 - $slot * $PITCH - $BAR}]
-                lappend prims [list rect metal1 [list $px1 $y1 $px2 $py2]]
+                lappend prims [list via via1 [middle $sx1 $sx2] [dict get $sd_y $net]]
+                dict lappend bars [list $net [dict get $sd_y $net]] [middle $sx1 $sx2]
             }
-            set y [expr {$y1 + $BAR / 2}]
-            lappend prims [list via via1 $cx $y]
-            dict lappend bars [list gate $gate $y] $cx
         }
-    }
 
-    # Place the S/D slots inside the diffusion, with a shared net between p and n
-    set sd_nets [by_side $sd_nets]
-    set count [llength $sd_nets]
-    set span [expr {$count * $BAR + ($count - 1) * ($PITCH - $BAR)}]
-    if {$span > [um $per]} { fail "$count S/D nets do not fit a [format %.2f $per] um finger" }
-    set sd_y [dict create]
-    set y [expr {-$span / 2 + $BAR / 2}]
-    foreach net $sd_nets {
-        dict set sd_y $net $y
-        incr y $PITCH
-    }
-    set resolved {}
-    foreach prim $prims {
-        if {[lindex $prim 0] eq "via" && [llength [lindex $prim 3]] == 2} {
-            set prim [lreplace $prim 3 3 [dict get $sd_y [lindex $prim 3 1]]]
+        # Take the gates to their slots, or to the ring
+        foreach finger $fingers top [dict get $terminals top] bottom [dict get $terminals bottom] k [lsearch -all $fingers *] {
+            set gate [lindex $finger 2]
+            foreach side {top bottom} pad [list $top $bottom] sign {1 -1} {
+                lassign $pad px1 py1 px2 py2
+                if {$gate eq "D"} {
+                    if {$k != 0 && $k != $nf - 1} { fail "dummy finger inside an island" }
+                    lappend prims [list rect metal1 [expr {$k == 0 ? [list $rx1 $py1 $px2 $py2] : [list $px1 $py1 $rx2 $py2]}]]
+                    continue
+                }
+                set slot [lsearch [dict get $slots $side] $gate]
+                if {$slot < 0} continue
+                set y [expr {$sign > 0 ? $py1 + $slot * $PITCH + $BAR / 2 : $py2 - $slot * $PITCH - $BAR / 2}]
+                lappend prims [list rect metal1 [list $px1 [min $py1 [expr {$y - $BAR / 2}]] $px2 [max $py2 [expr {$y + $BAR / 2}]]]]
+                lappend prims [list via via1 [middle $px1 $px2] $y]
+                dict lappend bars [list $gate $y] [middle $px1 $px2]
+            }
         }
-        lappend resolved $prim
     }
-    set prims $resolved
     dict for {key xs} $bars {
-        set right [expr {[tcl::mathfunc::max {*}$xs] + $BAR / 2}]
-        if {[lindex $key 0] eq "sd"} {
-            lappend prims [list bar [lindex $key 1] [dict get $sd_y [lindex $key 1]] $right]
-        } else {
-            lappend prims [list bar [lindex $key 1] [lindex $key 2] $right]
-        }
+        lappend prims [list bar {*}$key [expr {[tcl::mathfunc::min {*}$xs] - $BAR / 2}] [expr {[tcl::mathfunc::max {*}$xs] + $BAR / 2}] metal2]
     }
 
-    # Join the rings, fill the well across the gaps, and bring the bulk out
+    # Join the rings and wells, and bring the bulk out at the corners
     for {set i 1} {$i < [llength $rings]} {incr i} {
-        lassign [lindex $rings [expr {$i - 1}]] ax1 ay1 ax2 ay2
-        lassign [lindex $rings $i] bx1 by1 bx2 by2
-        lappend prims [list rect metal1 [list [expr {$ax2 - 46}] -23 [expr {$bx1 + 46}] 23]]
+        lappend prims [list rect metal1 [list [expr {[lindex $rings $i-1 2] - 46}] -23 [expr {[lindex $rings $i 0] + 46}] 23]]
     }
     if {$pmos} { lappend prims [list rect nwell [bbox_of $wells]] }
-    lassign [lindex $rings 0] rx1 ry1 rx2 ry2
-    set bx [expr {$rx1 + 23}]
-    set by [expr {$ry2 - 23}]
-    lappend prims [list via via1 $bx $by]
-    lappend prims [list bar $bulk $by [expr {$bx + $BAR / 2}]]
+    lassign [bbox_of $rings] rx1 ry1 rx2 ry2
+    foreach x [list [expr {$rx1 + 23}] [expr {$rx2 - 23}]] {
+        foreach y [list [expr {$ry1 + 23}] [expr {$ry2 - 23}]] {
+            lappend prims [list via via1 $x $y] [list bar $bulk $y [expr {$x - $BAR / 2}] [expr {$x + $BAR / 2}] metal2]
+        }
+    }
     return $prims
 }
 
-# A net leaves a group of devices when anything else uses it
-proc leaves {net members} {
-    global netuse ports
-    foreach user [dict get $netuse $net] { if {$user ni $members} { return 1 } }
-    return [expr {$net in $ports}]
-}
+# Draw a resistor array
+# ORIENT 270 lays the strips left to right, strip 0 at the bottom; ORIENT 0
+# keeps them upright. An item is D (a dummy strip), DEV (first terminal on
+# the left or at the top), -DEV (turned round) or {DEV END}: DEV folded into
+# two strips of half its length, its terminals at END and the first on the
+# strip nearer the middle. Joints inside the array use metal3 by its ends.
+set units_drawn [dict create]
 
-# Resistor arrays
-# The generator's strips are turned to run left to right, strip 0 at the
-# bottom. +DEV has its first terminal on the left, D is a dummy strip.
-set strips_drawn [dict create]
-
-proc res_array {tokens} {
-    global ports netuse strips_drawn TRACK TRACK_PITCH PITCH BAR
-    set ref ""
-    foreach token $tokens {
-        if {$token ne "D"} { set ref [string range $token 1 end]; break }
-    }
+proc res_array {orient items} {
+    global units_drawn TRACK TRACK_PITCH BAR
+    set first [lindex $items [lsearch -not $items D]]
+    set ref [string trimleft [lindex $first 0] -]
     set w [dev $ref w]
-    set l [dev $ref l]
     set bulk [lindex [dev $ref nets] 2]
     set size [string map {. p} [format %.2f $w]]
     if {$size ni {0p35 0p69 1p41 2p85 5p73}} { fail "$ref: res_high_po has no $w um width" }
+    set fold [llength $first]
+    set count 0
+    foreach item $items { incr count [expr {$item eq "D" ? 1 : $fold}] }
+
+    # List the nets at each strip's ends, a (left or top) and b
     set members {}
     set strips {}
-    foreach token $tokens {
-        if {$token eq "D"} {
+    foreach item $items {
+        if {$item eq "D"} {
             lappend strips [list $bulk $bulk]
             continue
         }
-        set name [string range $token 1 end]
-        if {[dev $name w] != $w || [dev $name l] != $l} { fail "$name does not match $ref" }
+        lassign $item name end
+        set turned [string match -* $name]
+        set name [string trimleft $name -]
+        if {[dev $name w] != $w || [dev $name l] != [dev $ref l] || [llength $item] != $fold} { fail "$name does not match $ref" }
         lappend members $name
-        dict incr strips_drawn $name
-        lassign [dev $name nets] first second
-        if {[string index $token 0] eq "+"} {
-            lappend strips [list $first $second]
-        } else {
-            lappend strips [list $second $first]
+        dict incr units_drawn $name
+        lassign [dev $name nets] one two
+        if {$fold == 1} {
+            lappend strips [expr {$turned ? [list $two $one] : [list $one $two]}]
+            continue
         }
+        if {2 * [llength $strips] + 2 < $count} { lassign [list $two $one] one two }
+        set fold_net "$name fold"
+        lappend strips {*}[expr {$end eq "left" ? [list [list $one $fold_net] [list $two $fold_net]] : [list [list $fold_net $one] [list $fold_net $two]]}]
     }
-    # Metal1 on the strip ends' sides of the ring only, as for the MOS rings
-    set info [gen sky130_fd_pr__res_high_po_$size [dict create w $w l $l nx [llength $strips] \
+    set info [gen sky130_fd_pr__res_high_po_$size [dict create w $w l [expr {[dev $ref l] / $fold}] nx $count \
         guard 1 viagb 100 viagt 100 viagl 0 viagr 0]]
-    set ring [dict get $info ring]
-    set lefts {}
-    set rights {}
-    foreach box [dict get $info m1] {
-        if {[lindex $box 1] > 0} { lappend lefts $box } else { lappend rights $box }
-    }
-    set lefts [sort_x $lefts]
-    set rights [sort_x $rights]
-    set ring [place_box $ring 270 0 0]
-    lassign $ring rx1 ry1 rx2 ry2
-    set prims [list [list inst $info 270 0 0]]
+    lassign [dict get $info ring] nx1 ny1 nx2 ny2
+    lassign [place_box [dict get $info ring] $orient 0 0] rx1 ry1 rx2 ry2
+    set prims [list [list inst $info $orient 0 0]]
 
-    # Collect the nets at each end
+    # Sort the pads by net, in the generator's frame, where a is at the top
     set ends [dict create]
-    foreach strip $strips {
-        dict lappend ends left [lindex $strip 0]
-        dict lappend ends right [lindex $strip 1]
+    foreach side {a b} index {0 1} {
+        set pads [lmap box [dict get $info m1] { expr {([lindex $box 1] > 0) == ($side eq "a") ? $box : [continue]} }]
+        foreach box [lsort -integer -index 0 $pads] strip $strips { dict lappend ends [lindex $strip $index] [list $side $box] }
     }
-
-    set tracks [dict create left {} right {}]
-    set spans [dict create]
-    set returns 0
-    for {set k 0} {$k < [llength $strips]} {incr k} {
-        foreach side {left right} box [list [lindex $lefts $k] [lindex $rights $k]] net [lindex $strips $k] {
-            lassign [place_box $box 270 0 0] cx1 cy1 cx2 cy2
-            set cy [expr {($cy1 + $cy2) / 2}]
-            set other [expr {$side eq "left" ? "right" : "left"}]
+    set joints [dict create a {} b {}]
+    dict for {net places} $ends {
+        if {[string match "* fold" $net]} {
+            lappend prims [list rect metal1 [place_box [bbox_of [lmap place $places { lindex $place 1 }]] $orient 0 0]]
+            continue
+        }
+        foreach place $places {
+            lassign $place side box
+            lassign $box x1 y1 x2 y2
             if {$net eq $bulk} {
-                if {$side eq "left"} {
-                    lappend prims [list rect metal1 [list $rx1 $cy1 [expr {$cx1 + 20}] $cy2]]
-                } else {
-                    lappend prims [list rect metal1 [list [expr {$cx2 - 20}] $cy1 $rx2 $cy2]]
-                }
+                lappend prims [list rect metal1 [place_box [expr {$side eq "a" ? [list $x1 [expr {$y2 - 20}] $x2 $ny2] : [list $x1 $ny1 $x2 [expr {$y1 + 20}]]}] $orient 0 0]]
                 continue
             }
-            set outside [expr {[leaves $net $members] || $net in [dict get $ends $other]}]
-            if {$side eq "left"} {
-                set vx [expr {$cx1 + 40}]
+            set y [expr {$side eq "a" ? $y2 - 40 : $y1 + 40}]
+            lassign [place_box [list [middle $x1 $x2] $y [middle $x1 $x2] $y] $orient 0 0] cx cy
+            lappend prims [list via via1 $cx $cy]
+            if {[leaves $net $members]} {
+                lappend prims [list bar $net $cy [expr {$cx - $BAR / 2}] [expr {$cx + $BAR / 2}] metal2]
+            } elseif {$orient != 270 || [llength $places] < 2} {
+                fail "$net has no way out of its array"
             } else {
-                set vx [expr {$cx2 - 40}]
+                dict lappend joints $side [list $net $cx $cy]
             }
-            lappend prims [list via via1 $vx $cy]
-            if {$side eq "left" && $outside} {
-                lappend prims [list bar $net $cy [expr {$vx + $BAR / 2}]]
-                continue
-            }
-            if {!$outside && [llength [lsearch -all [dict get $ends $side] $net]] < 2} {
-                fail "$net ends at one strip only"
-            }
-            set list [dict get $tracks $side]
-            if {$net ni $list} {
-                dict lappend tracks $side $net
-                set list [dict get $tracks $side]
-            }
-            set index [lsearch $list $net]
-            if {$side eq "left"} {
-                set tx [expr {$rx1 - 200 - $index * $TRACK_PITCH}]
-                lappend prims [list rect metal2 [list [expr {$tx - 37}] [expr {$cy - 32}] [expr {$vx + 32}] [expr {$cy + 32}]]]
-            } else {
-                set tx [expr {$rx2 + 200 + $index * $TRACK_PITCH}]
-                lappend prims [list rect metal2 [list [expr {$vx - 32}] [expr {$cy - 32}] [expr {$tx + 37}] [expr {$cy + 32}]]]
-            }
+        }
+    }
+
+    # Pack the joint tracks outward from the ring, the right end from the
+    # top, so that it mirrors the left end
+    foreach side {a b} {
+        set spans [dict create]
+        foreach joint [dict get $joints $side] { dict lappend spans [lindex $joint 0] [lindex $joint 2] }
+        set order [lmap {net ys} $spans { list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] }]
+        set order [expr {$side eq "a" ? [lsort -integer -index 1 $order] : [lsort -integer -decreasing -index 2 $order]}]
+        set used {}
+        set track_x [dict create]
+        foreach span $order {
+            lassign $span net lo hi
+            set k 0
+            while {[llength [lmap taken $used { lassign $taken j a b; expr {$j == $k && $lo <= $b + $TRACK_PITCH && $a <= $hi + $TRACK_PITCH ? 1 : [continue]} }]]} { incr k }
+            lappend used [list $k $lo $hi]
+            set tx [expr {$side eq "a" ? $rx1 - 200 - $k * $TRACK_PITCH : $rx2 + 200 + $k * $TRACK_PITCH}]
+            lappend prims [list rect metal3 [list [expr {$tx - $TRACK / 2}] [expr {$lo - 40}] [expr {$tx + $TRACK / 2}] [expr {$hi + 40}]]]
+            lappend prims [list label $net $tx $lo metal3]
+            dict set track_x $net $tx
+        }
+        foreach joint [dict get $joints $side] {
+            lassign $joint net cx cy
+            set tx [dict get $track_x $net]
+            lappend prims [list rect metal2 [list [min [expr {$tx - 37}] [expr {$cx - 32}]] [expr {$cy - 32}] [max [expr {$tx + 37}] [expr {$cx + 32}]] [expr {$cy + 32}]]]
             lappend prims [list via via2 $tx $cy]
-            set key [list $side $net]
-            if {[dict exists $spans $key]} {
-                lassign [dict get $spans $key] x lo hi
-                dict set spans $key [list $tx [min $lo $cy] [max $hi $cy]]
-            } else {
-                dict set spans $key [list $tx $cy $cy]
-            }
-            if {$side eq "right" && $outside && ![dict exists $spans [list return $net]]} {
-                set ry [expr {$ry2 + 200 + $returns * $PITCH}]
-                incr returns
-                dict set spans [list return $net] $ry
-                lappend prims [list via via2 $tx $ry]
-                lappend prims [list bar $net $ry [expr {$tx + 37}]]
-            }
         }
-    }
-    dict for {key value} $spans {
-        lassign $key side net
-        if {$side eq "return"} continue
-        lassign $value tx lo hi
-        if {[dict exists $spans [list return $net]] && $side eq "right"} {
-            set hi [max $hi [dict get $spans [list return $net]]]
-        }
-        lappend prims [list rect metal3 [list [expr {$tx - $TRACK / 2}] [expr {$lo - 40}] [expr {$tx + $TRACK / 2}] [expr {$hi + 40}]]]
     }
 
-    # Bring the ring out to the bulk
-    set bx [expr {$rx1 + 23}]
-    set by [expr {$ry1 + 23}]
-    lappend prims [list via via1 $bx $by]
-    lappend prims [list bar $bulk $by [expr {$bx + $BAR / 2}]]
+    # Bring the ring out to the bulk at two opposite corners
+    foreach {bx by} [list [expr {$rx1 + 23}] [expr {$ry1 + 23}] [expr {$rx2 - 23}] [expr {$ry2 - 23}]] {
+        lappend prims [list via via1 $bx $by] [list bar $bulk $by [expr {$bx - $BAR / 2}] [expr {$bx + $BAR / 2}] metal2]
+    }
     return $prims
 }
 
-# MIM capacitor rows
-# Each unit is bottom-aligned at y = 0 and its two terminals come down in
-# metal3 to metal4 lines below the row. The lines cross the MOS rows on their
-# way to the trunks, where nothing else uses metal4.
-proc cap_row {units} {
-    global LINE LINE_PITCH
-    set prims {}
-    set cursor 0
-    set lines {}
-    set drops {}
-    foreach unit $units {
-        lassign $unit name orient
-        set info [gen sky130_fd_pr__cap_mim_m3_1 [dict create w [dev $name w] l [dev $name l]]]
-        set shapes [dict get $info shapes]
-        set plate [bbox_of [layers $shapes {metal3 via3}]]
-        set capm [bbox_of [layers $shapes {mimcap mimcapcontact}]]
-        set metal4 [clusters [layers $shapes {metal4 mimcapcontact via3}]]
-        set top [largest $metal4]
-        foreach box $metal4 { if {$box ne $top} { set strip $box } }
-        lassign [place_box $plate $orient 0 0] px1 py1 px2 py2
-        set X [expr {$cursor - $px1}]
-        set Y [expr {-$py1}]
-        lappend prims [list inst $info $orient $X $Y]
-        set cursor [expr {$px2 + $X + 400}]
-
-        # Keep the top plate's metal3 1.34 um clear of the cap (capm.11)
-        lassign $capm cx1 cy1 cx2 cy2
-        set v3y [expr {$cy1 - 310}]
-        set tab [list [expr {$cx1 + 100}] [expr {$v3y - 38}] [expr {$cx1 + 220}] [expr {[lindex $top 1] + 40}]]
-        set tab [place_box $tab $orient $X $Y]
-        lappend prims [list rect metal4 $tab]
-        lassign [center $tab] tx
-        set vy [expr {$v3y + $Y}]
-        lappend prims [list via via3 $tx $vy]
-        lassign [dev $name nets] upper lower
-        lappend drops [list $upper $tx [expr {$vy + 38}]]
-        lassign [place_box $strip $orient $X $Y] sx1 sy1 sx2 sy2
-        lappend drops [list $lower [expr {($sx1 + $sx2) / 2}] [expr {$py1 + $Y + 20}] $sx1 $sx2]
-        foreach net [list $upper $lower] { if {$net ni $lines} { lappend lines $net } }
-    }
-    # Order the lines as a mirror, p nets outermost, so that no p line runs beside an n line
-    set sorted [by_side $lines]
-    set lines {}
-    foreach net $sorted { if {[side $net] == 0} { set lines [linsert $lines 0 $net] } }
-    foreach net $sorted { if {[side $net] != 0} { lappend lines $net } }
-    set first [expr {[lindex $capm 1] - [lindex $plate 1] - 310 - 38 - 60 - $LINE / 2}]
-    set reach [dict create]
-    foreach drop $drops {
-        lassign $drop net x top sx1 sx2
-        set y [expr {$first - [lsearch $lines $net] * $LINE_PITCH}]
-        if {$sx1 eq ""} {
-            set sx1 [expr {$x - 40}]
-            set sx2 [expr {$x + 40}]
+# Draw a MIM capacitor array
+# Parallel units form one array, two columns wide when there are several,
+# with a metal4 bar for the top plates below it and one for the bottom
+# plates above it. The bars keep 1 um off the plates, so
+# that a via3 on them stays 1.34 um from the cap (capm.11).
+proc cap_array {names} {
+    global LINE
+    set first [lindex $names 0]
+    foreach name $names {
+        if {[dev $name w] != [dev $first w] || [dev $name l] != [dev $first l] || [dev $name nets] ne [dev $first nets]} {
+            fail "$name does not match $first"
         }
-        lappend prims [list rect metal3 [list $sx1 [expr {$y - 38}] $sx2 $top]]
-        lappend prims [list via via3 $x $y]
-        dict lappend reach $net $x
     }
-    foreach net $lines {
-        set y [expr {$first - [lsearch $lines $net] * $LINE_PITCH}]
-        lappend prims [list bar $net $y [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 38}] metal4]
+    set nx [expr {[llength $names] > 1 ? 2 : 1}]
+    if {[llength $names] % $nx} { fail "[llength $names] units do not fill two columns" }
+    set info [gen sky130_fd_pr__cap_mim_m3_1 [dict create w [dev $first w] l [dev $first l] nx $nx ny [expr {[llength $names] / $nx}]]]
+    foreach name $names { dict incr ::units_drawn $name }
+    lassign [dev $first nets] upper lower
+    set plates {}
+    set strips {}
+    foreach box [clusters [layers [dict get $info shapes] {metal4 via3 mimcapcontact}]] {
+        if {[lindex $box 2] - [lindex $box 0] > 400} { lappend plates $box } else { lappend strips $box }
     }
-    set bottom [expr {$first - ([llength $lines] - 1) * $LINE_PITCH - $LINE / 2 - 300}]
-    lappend prims [list rect comment [list 0 $bottom 1 $bottom]]
+    if {[llength $plates] != $nx || [llength $strips] != $nx} { fail "unexpected plates in [dict get $info name]" }
+    lassign [bbox_of [concat $plates $strips]] bx1 by1 bx2 by2
+    set low [expr {$by1 - 160 - $LINE / 2}]
+    set high [expr {$by2 + 160 + $LINE / 2}]
+    set prims [list [list inst $info 0 0 0]]
+    foreach plate $plates { lappend prims [list rect metal4 [lreplace $plate 1 3 $low [lindex $plate 2] [lindex $plate 1]]] }
+    foreach strip $strips { lappend prims [list rect metal4 [lreplace $strip 1 3 [lindex $strip 3] [lindex $strip 2] $high]] }
+    lappend prims [list bar $upper $low $bx1 $bx2 metal4] [list bar $lower $high $bx1 $bx2 metal4]
+    lappend prims [list rect comment [list $bx1 [expr {$low - $LINE / 2}] $bx2 [expr {$high + $LINE / 2}]]]
     return $prims
 }
 
-# Finger orders
-proc abba {a b pairs} {
-    set out {}
-    for {set i 0} {$i < $pairs} {incr i} {
-        if {$i % 2 == 0} { lappend out $a $b } else { lappend out $b $a }
-    }
-    return $out
-}
-
-proc pairs {names} {
-    set out {}
-    foreach name $names { lappend out +$name -$name }
-    return $out
-}
-
+# Order fingers
+proc pairs {names} { return [concat {*}[lmap name $names { list +$name -$name }]] }
 proc half {name} { return [expr {int(round([dev $name nf])) / 2}] }
 
 # Spread the pairs of b evenly and symmetrically among those of a
@@ -716,144 +596,280 @@ proc spread {a na b nb} {
     return $out
 }
 
-# Group consecutive equal pairs into islands, for loads whose sources differ
-proc islands_of {order} {
-    set out {}
-    set current {}
-    set last ""
-    foreach name $order {
-        if {$name ne $last && $current ne {}} {
-            lappend out $current
-            set current {}
-        }
-        lappend current +$name -$name
-        set last $name
+# Mirror N pairs each of a and b with a and b swapped, their centroids on
+# the axis where N allows it (N = 4: a b b a b a a b)
+proc centroid {a b n} {
+    set best ""
+    for {set mask 0} {$mask < (1 << $n)} {incr mask} {
+        set places [lmap i [lsearch -all [lrepeat $n x] x] { expr {($mask >> $i) & 1 ? 2 * $n - 1 - $i : $i} }]
+        set error [expr {abs(2 * [tcl::mathop::+ {*}$places] - $n * (2 * $n - 1))}]
+        if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $places] }
     }
-    lappend out $current
-    return $out
+    return [lmap k [lsearch -all [lrepeat [expr {2 * $n}] x] x] { expr {$k in [lindex $best 1] ? $a : $b} }]
 }
 
-# Floorplan, bottom to top: each tier is {alignment gap-below well-group primitives}.
-# Resistors are left-aligned, MOS rows centred on one axis, capacitors in a
-# column of their own on the right above the resistors.
-note "planning tiers"
-set tiers {}
-
-# Rin and Rdac, interdigitated and mirrored about the array centre
-set order {}
-foreach segment {1 2 3 4} {
-    set group {}
-    foreach chain {XRinp XRinn XRdacp XRdacn} {
-        lappend group [expr {$segment % 2 ? "+" : "-"}]$chain$segment
-    }
-    if {$segment % 2 == 0} { set group [lreverse $group] }
-    lappend order {*}$group
+# Fold chain segments, listed top to bottom, p chains ending on the left
+proc hairpins {names} {
+    return [list D {*}[lmap name [lreverse $names] { list $name [expr {[regexp {p\d$} $name] ? "left" : "right"}] }] D]
 }
-lappend tiers [list left $TIER_GAP "" [res_array [list D {*}$order D]]]
-lappend tiers [list left $TIER_GAP "" [res_array {+XRsp1 +XRsn1 -XRsp2 -XRsn2 +XRsp3 +XRsn3 -XRsp4 -XRsn4}]]
-lappend tiers [list left $TIER_GAP "" [res_array {+XRcp +XRnf +XR12 +XRcn}]]
-lappend tiers [list left $TIER_GAP "" [res_array {+XRfp +XRfn}]]
-lappend tiers [list left $TIER_GAP "" [res_array {+XRzn +XRzp}]]
 
-# First-stage loads in two rows, ABBAAB over BAABBA, then the other NMOS
-set loads [expr {[half XM3fp] / 2}]
-foreach first {XM3fp XM3fn} second {XM3fn XM3fp} {
-    set row [islands_of [abba $first $second $loads]]
-    lappend tiers [list centre $TIER_GAP "" [mos_row [list {fill XM3fp 1} {*}$row {fill XM3fp 1}]]]
-}
-lappend tiers [list centre $TIER_GAP "" [mos_row {{fill XM3cp 1} {+XM3cp} {-XM3cn} {fill XM3cp 1}}]]
-lappend tiers [list centre $TIER_GAP "" [mos_row [list {-XMnd} [pairs [lrepeat [half XM9] XM9]] {-XM12}]]]
-lappend tiers [list centre $TIER_GAP "" [mos_row [list [pairs [lrepeat [half XMnf] XMnf]]]]]
-lappend tiers [list centre $TIER_GAP "" [mos_row {{-XM8a +XM8b}}]]
-lappend tiers [list centre $TIER_GAP "" [mos_row [list [list D {*}[pairs [abba XM6n XM6p [half XM6n]]] D]]]]
-
-# PMOS on vdd
-lappend tiers [list centre $WELL_GAP "" [mos_row {{-XM10a +XM10b} {+XM11}}]]
-set bias [pairs [spread XM5 [half XM5] XMb0 [half XMb0]]]
-lappend tiers [list centre $TIER_GAP "" [mos_row [list [list -XMbn {*}$bias +XMbf] \
-    [list D {*}[pairs [abba XM7n XM7p [half XM7n]]] D]]]]
-
-# Input pair in its own well: ABBA over BAAB, between rows of dummies
+# Build the blocks
+note "building blocks"
 set quarter [expr {[half XM1p] / 2}]
-set row_a [list D {*}[pairs [abba XM1p XM1n $quarter]] D]
-set row_b [list D {*}[pairs [abba XM1n XM1p $quarter]] D]
-set width [llength $row_a]
-lappend tiers [list centre $WELL_GAP pair [mos_row [list [list fill XM1p $width]]]]
-lappend tiers [list centre $TIER_GAP pair [mos_row [list $row_a]]]
-lappend tiers [list centre $TIER_GAP pair [mos_row [list $row_b]]]
-lappend tiers [list centre $TIER_GAP pair [mos_row [list [list fill XM1p $width]]]]
+set pair_a [mos_row [list [list D {*}[pairs [lrepeat $quarter XM1p]] {*}[pairs [lrepeat $quarter XM1n]] D]] 1]
+set pair_b [mos_row [list [list D {*}[pairs [lrepeat $quarter XM1n]] {*}[pairs [lrepeat $quarter XM1p]] D]] 1]
+set loads [expr {[half XM3fp] / 2}]
+set loads_a [mos_row [list {fill XM3fp 1} [pairs [lrepeat $loads XM3fp]] [pairs [lrepeat $loads XM3fn]] {fill XM3fp 1}]]
+set loads_b [mos_row [list {fill XM3fp 1} [pairs [lrepeat $loads XM3fn]] [pairs [lrepeat $loads XM3fp]] {fill XM3fp 1}]]
+set steer [mos_row {{fill XM3cp 1} {+XM3cp} {-XM3cn} {fill XM3cp 1}}]
+set second [mos_row [list [list D {*}[pairs [centroid XM6n XM6p [half XM6n]]] D]]]
+set cmfb_bias [mos_row [list {-XMnd} [pairs [lrepeat [half XM9] XM9]] {-XM12}]]
+set load_bias [mos_row [list [pairs [lrepeat [half XMnf] XMnf]]]]
+set cmfb_pair [mos_row {{-XM8a +XM8b}}]
+set cmfb_load [mos_row {{-XM10a +XM10b} {+XM11}}]
+set output [mos_row [list [list D {*}[pairs [lrepeat [half XM7n] XM7n]] D] [list D {*}[pairs [lrepeat [half XM7p] XM7p]] D]]]
+set bias [mos_row [list [list -XMbn {*}[pairs [spread XM5 [half XM5] XMb0 [half XMb0]]] +XMbf]]]
 
-# C1 as a checkerboard of two rows, then the Miller and sensing caps mirrored
-# about their centre, in a column beside the MOS rows
-set row0 {}
-set row1 {}
-for {set i 0} {$i < 6} {incr i} {
-    set unit [expr {$i / 2 + 1 + ($i % 2) * 3}]
-    if {$i % 2 == 0} {
-        lappend row0 [list XC1p$unit 0]
-        lappend row1 [list XC1n$unit 0]
-    } else {
-        lappend row0 [list XC1n$unit 0]
-        lappend row1 [list XC1p$unit 0]
-    }
+# Order Rin and Rdac as Rdacp Rinp Rinn Rdacn, mirrored in the next group.
+# Turned half a turn, the array swaps every p strip for its n twin, every
+# chain has its centroid in the middle, and vgp and vgn leave near it.
+set rin [res_array 270 [hairpins {XRdacp1 XRinp3 XRinn1 XRdacn3 XRdacn2 XRinn2 XRinp4 XRdacp4
+                                  XRdacn4 XRinn4 XRinp2 XRdacp2 XRdacp3 XRinp1 XRinn3 XRdacn1}]]
+
+# Interleave the sensing chains the same way, and pair the short resistors
+set sense [res_array 270 [hairpins {XRsp1 XRsn4 XRsn3 XRsp2 XRsn2 XRsp3 XRsp4 XRsn1}]]
+set steer_res [res_array 270 {D XRcp -XRcn D}]
+set bias_res [res_array 270 {D XRnf -XR12 D}]
+set load_res [res_array 270 {D XRfp -XRfn D}]
+foreach side {p n} {
+    set rz$side [res_array 0 [list D XRz$side D]]
+    set c1$side [cap_array [lsort -dictionary [lsearch -all -inline [dict keys $devices] XC1$side*]]]
+    set cc$side [cap_array XCc$side]
+    set cs$side [cap_array XCs$side]
 }
-lappend tiers [list side $TIER_GAP "" [cap_row $row0]]
-lappend tiers [list side $TIER_GAP "" [cap_row $row1]]
-lappend tiers [list side $TIER_GAP "" [cap_row {{XCsp 0} {XCcn 0} {XCcp h} {XCsn h}}]]
 
-# Check that every device was drawn with its schematic finger count
+# Check every device against the schematic
 dict for {name entry} $devices {
-    set model [dict get $entry model]
-    if {[string match *fet* $model]} {
-        set want [expr {int(round([dev $name nf]))}]
+    if {[string match *fet* [dict get $entry model]]} {
         set got [expr {[dict exists $fingers_drawn $name] ? [dict get $fingers_drawn $name] : 0}]
-        if {$got != $want} { fail "$name has $got fingers drawn, nf=$want" }
-    } elseif {[string match *res* $model]} {
-        if {![dict exists $strips_drawn $name]} { fail "$name is not drawn" }
+        if {$got != int(round([dev $name nf]))} { fail "$name has $got fingers drawn, nf=[dev $name nf]" }
+    } elseif {![dict exists $units_drawn $name] || [dict get $units_drawn $name] != 1} {
+        fail "$name is not drawn exactly once"
     }
 }
 
-# Stack the tiers
-set widest 0
-set sides {}
-foreach tier $tiers {
-    lassign $tier align gap group prims
-    lassign [tier_bbox $prims] x1 y1 x2 y2
-    if {$align eq "centre"} { set widest [max $widest [expr {$x2 - $x1}]] }
-    if {$align eq "side"} { lappend sides [expr {$x2 - $x1}] }
+# Place the floorplan bottom to top, vgp's half circuit left of the axis
+note "placing"
+set gap [um 1.2]
+
+# Put Rin and Rdac across the bottom
+lassign [centre $rin 0] rx1 ry1 rx2 ry2
+
+# Flank the input pair with C1, and stack the OTA above it
+set base [expr {$ry2 + [um 2.6]}]
+foreach side {p n} flip {0 1} { set c1_box [put [set c1$side] [um -89.9] $base $flip] }
+lassign [centre $pair_b [expr {$base + [um 2.4]}]] px1 py1 px2 py2
+lassign [centre $pair_a [expr {$py2 + $gap}]] qx1 qy1 qx2 qy2
+set ring [grow [list $px1 $py1 $px2 $qy2] [um 1.0]]
+set y [expr {[lindex $ring 3] + [um 1.4]}]
+foreach row [list $loads_b $loads_a $load_res $steer $steer_res $load_bias $bias_res $second $cmfb_bias] {
+    lassign [centre $row $y] x1 y1 x2 y2
+    set y [expr {$y2 + $gap}]
 }
-set axis [expr {$widest / 2}]
-set side_x [expr {$widest + 1000}]
-set side_centre [expr {$side_x + [tcl::mathfunc::max {*}$sides] / 2}]
-set y 0
-set side_y ""
-set placed {}
-set group_wells [dict create]
-foreach tier $tiers {
-    lassign $tier align gap group prims
-    lassign [tier_bbox $prims] x1 y1 x2 y2
-    if {$placed eq ""} { set gap 0 }
-    switch -- $align {
-        left { set dx [expr {-$x1}] }
-        centre { set dx [expr {$axis - ($x1 + $x2) / 2}] }
-        side { set dx [expr {$side_centre - ($x1 + $x2) / 2}] }
+set cmfb_x [um 20.0]
+put $cmfb_pair $cmfb_x $y1 1
+set top_m [max [lindex $c1_box 3] $y]
+
+# Add the PMOS rows, the Miller branches and the sensing array
+set y [expr {$top_m + [um 2.6]}]
+lassign [centre $bias $y] bx1 by1 bx2 by2
+put $cmfb_load $cmfb_x $y 1
+lassign [centre $output [expr {$by2 + $gap}]] ox1 oy1 ox2 oy2
+foreach side {n p} other {p n} flip {0 1} {
+    set cc_box [put [set cc$side] [expr {[um -49.94] - [lindex [size [set cc$side]] 0]}] $y $flip]
+    put [set rz$side] [um -48.5] [expr {[lindex $cc_box 3] - [lindex [size [set rz$side]] 1]}] $flip
+    set cs_box [put [set cs$other] [um -88.6] [expr {[lindex $cc_box 3] - [lindex [size [set cs$other]] 1]}] $flip]
+}
+set top_t [max $oy2 [lindex $cc_box 3]]
+lassign [centre $sense [expr {$top_t + [um 2.0]}]] sx1 sy1 sx2 sy2
+
+# Route on vertical metal3 trunks, X in um from the axis. A bar takes the
+# trunks of its net that cross it within their spans, or else runs on to the
+# nearest one, or to both of a mirrored pair. Links are bars between blocks.
+set trunks {}
+set pins {}
+proc trunk {net x ylo yhi} { lappend ::trunks [list $net [um $x] [um $ylo] [um $yhi]] }
+proc twins {net x ylo yhi} {
+    trunk $net $x $ylo $yhi
+    trunk [twin $net] [expr {-$x}] $ylo $yhi
+}
+proc link {net y x1 x2 {layer metal2}} { lappend ::drawn [list bar $net [um $y] [um $x1] [um $x2] $layer] }
+proc twin_link {net y x1 x2 {layer metal2}} {
+    link $net $y $x1 $x2 $layer
+    link [twin $net] $y [expr {-$x2}] [expr {-$x1}] $layer
+}
+proc pin {net edge {where ""}} { lappend ::pins [list $net $edge [expr {$where eq "" ? "" : [um $where]}]] }
+
+# Name the levels, in um
+foreach {name value} [list bottom $ry1 rin_top $ry2 c1_bottom $base middle_top $top_m top_top $top_t sense_top $sy2] {
+    set $name [expr {$value / 200.0}]
+}
+
+# Run the outer trunks, and vg from Rin's ends to C1
+twins vss -91.4 $bottom $sense_top
+twins x1p -90.6 $c1_bottom $sense_top
+twins vgp -62.0 $bottom [expr {$c1_bottom + 1.0}]
+
+# Fill the channel, 1.34 um clear of C1's plates
+twins vgp -35.4 $c1_bottom $middle_top
+twins dp -36.1 $rin_top $top_top
+twins sfp -36.8 $c1_bottom $middle_top
+twins scp -37.5 $c1_bottom $middle_top
+twins vss -38.2 $rin_top $middle_top
+twins otan -38.9 $c1_bottom $sense_top
+
+# Join the Miller branches and sensing capacitors
+twins zn -49.22 $middle_top $top_top
+set vcms_x [expr {([lindex $cs_box 2] + [lindex $cc_box 0]) / 400.0}]
+twins vcms $vcms_x $middle_top $sense_top
+
+# Cross the OTA rows with the shared nets
+trunk snf -33.0 $c1_bottom $middle_top
+trunk s12 33.0 $c1_bottom $middle_top
+twins tail -10.0 $c1_bottom $top_top
+twins nbf -3.0 $c1_bottom $top_top
+trunk nb -6.0 $c1_bottom $top_top
+trunk cmc 6.0 $c1_bottom $top_top
+trunk cs -17.0 $c1_bottom $middle_top
+trunk vcms -19.6 $c1_bottom $top_top
+trunk ea -20.84 $c1_bottom $top_top
+trunk eb -23.41 $c1_bottom $top_top
+trunk vref -24.7 $c1_bottom $top_top
+twins vdd -28.0 $middle_top $sense_top
+trunk ib1 0.0 $middle_top $sense_top
+trunk vdd 2.0 $middle_top $sense_top
+
+# Link through the gaps above Rin, C1 and the PMOS rows
+set low [expr {$rin_top + 0.7}]
+set high [expr {$middle_top + 0.6}]
+twin_link vss $low -91.4 -38.2
+twin_link vgp [expr {$c1_bottom + 0.2}] -62.0 -35.4 metal4
+twin_link vss $high -91.4 -38.2
+link vcms [expr {$high + 0.5}] $vcms_x [expr {-$vcms_x}]
+link vdd [expr {$top_top + 0.8}] -28.0 28.0
+
+# Pin the ports at the edges
+pin inp left
+pin inn right
+pin dacp left
+pin dacn right
+pin otan left [expr {$top_top + 0.8}]
+pin otap right [expr {$top_top + 0.8}]
+pin x1p top -90.6
+pin x1n top 90.6
+pin vref left [expr {$high + 1.0}]
+pin ib1 top 0.0
+pin vdd top 2.0
+pin vss bottom -91.4
+set edge [um 91.6]
+
+# Tie the input pair's substrate ring to vss
+set guard [grow $ring [um 0.5]]
+lassign $guard gx1 gy1 gx2 gy2
+foreach x [list [expr {$gx1 + 30}] [expr {$gx2 - 30}]] {
+    lappend drawn [list via via1 $x [middle $gy1 $gy2]] [list bar vss [middle $gy1 $gy2] [expr {$x - 32}] [expr {$x + 32}] metal2]
+}
+
+# Start side pins as bars from the edge, or carry their nets straight out
+set straight [dict create]
+foreach entry $pins {
+    lassign $entry net side where
+    if {$side ni {left right}} continue
+    set x [expr {$side eq "left" ? -$edge : $edge}]
+    if {$where eq ""} { dict set straight $net $x } else { lappend drawn [list bar $net $where $x $x metal2] }
+}
+
+# Carry the bars on to their trunks
+note "routing"
+set wires {}
+set reach [dict create]
+foreach prim [lsearch -all -inline -index 0 $drawn bar] {
+    lassign $prim kind net y x1 x2 layer
+    set across {}
+    set nearest ""
+    foreach entry $trunks index [lsearch -all $trunks *] {
+        lassign $entry tnet tx tlo thi
+        if {$tnet ne $net || $y < $tlo || $y > $thi} continue
+        if {$tx >= $x1 && $tx <= $x2} { lappend across $index }
+        set distance [expr {$tx < $x1 ? $x1 - $tx : $tx - $x2}]
+        if {$nearest eq "" || $distance < [lindex $nearest 0] - 2} {
+            set nearest [list $distance $index]
+        } elseif {abs($distance - [lindex $nearest 0]) <= 2} {
+            lappend nearest $index
+        }
     }
-    if {$align eq "side"} {
-        if {$side_y eq ""} { set side_y $resistor_top }
-        set dy [expr {$side_y + $gap - $y1}]
-        set side_y [expr {$y2 + $dy}]
-    } else {
-        set dy [expr {$y + $gap - $y1}]
-        set y [expr {$y2 + $dy}]
-        if {$align eq "left"} { set resistor_top $y }
+    if {$across eq "" && $nearest eq "" && [dict exists $straight $net]} {
+        set x [dict get $straight $net]
+        lappend wires [list $layer $net $y [min $x1 $x] [max $x2 $x]]
+        lappend pins [list $net [expr {$x < 0 ? "left" : "right"}] $y]
+        continue
     }
-    lappend placed [list $dx $dy $prims]
-    if {$group ne ""} {
-        foreach prim $prims {
-            if {[lindex $prim 0] eq "rect" && [lindex $prim 1] eq "nwell"} {
-                lassign [lindex $prim 2] a b c d
-                dict lappend group_wells $group [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    if {$across eq "" && $nearest eq ""} { fail "$net bar at [format %.2f [expr {$y / 200.0}]] um has no trunk" }
+    if {$across eq ""} { set across [lrange $nearest 1 end] }
+    foreach index $across {
+        set tx [lindex $trunks $index 1]
+        set x1 [min $x1 [expr {$tx - 40}]]
+        set x2 [max $x2 [expr {$tx + 40}]]
+        dict lappend reach $index [list $y $layer]
+    }
+    lappend wires [list $layer $net $y $x1 $x2]
+}
+
+# Check the spacing of wires of different nets
+proc clash {a1 a2 b1 b2 room} { expr {$a1 < $b2 + $room && $b1 < $a2 + $room} }
+foreach layer {metal2 metal4} width [list $BAR $LINE] room {28 60} {
+    set list [lsort -integer -index 2 [lsearch -all -inline -index 0 $wires $layer]]
+    foreach wire $list i [lsearch -all $list *] {
+        lassign $wire layer net y x1 x2
+        foreach other [lrange $list $i+1 end] {
+            lassign $other layer onet oy ox1 ox2
+            if {$oy - $y >= $width + $room} break
+            if {$onet ne $net && [clash $x1 $x2 $ox1 $ox2 $room]} {
+                fail [format "%s wires %s and %s meet at y %.2f and %.2f um" $layer $net $onet [expr {$y / 200.0}] [expr {$oy / 200.0}]]
             }
+        }
+    }
+}
+
+# Span the trunks over their bars, giving mirrored pairs one span, and
+# carry pinned ones to the edge
+set spans {}
+foreach entry $trunks index [lsearch -all $trunks *] {
+    lassign $entry net tx
+    if {![dict exists $reach $index]} { fail "trunk $net at [format %.2f [expr {$tx / 200.0}]] um takes no bar" }
+    set ys [lmap item [dict get $reach $index] { lindex $item 0 }]
+    lappend spans [list $net $tx [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]]
+}
+set places [lmap span $spans { lrange $span 0 1 }]
+set spans [lmap span $spans {
+    lassign $span net tx lo hi
+    set j [lsearch -exact $places [list [twin $net] [expr {-$tx}]]]
+    expr {$j >= 0 && $tx != 0 ? [list $net $tx [min $lo [lindex $spans $j 2]] [max $hi [lindex $spans $j 3]]] : $span}
+}]
+set cell_bottom $ry1
+set cell_top $sy2
+foreach entry [lsearch -all -inline -index 1 -regexp $pins {top|bottom}] {
+    lassign $entry net side where
+    set k [lsearch -exact $places [list $net $where]]
+    if {$k < 0} { fail "pin $net has no trunk at its place" }
+    lset spans $k [expr {$side eq "top" ? 3 : 2}] [expr {$side eq "top" ? $cell_top : $cell_bottom}]
+}
+foreach span $spans i [lsearch -all $spans *] {
+    lassign $span net tx lo hi
+    foreach other [lrange $spans $i+1 end] {
+        lassign $other onet ox olo ohi
+        if {$onet ne $net && abs($ox - $tx) < $TRACK + 60 && [clash $lo $hi $olo $ohi 60]} {
+            fail [format "trunks %s and %s meet at x %.2f and %.2f um" $net $onet [expr {$tx / 200.0}] [expr {$ox / 200.0}]]
         }
     }
 }
@@ -863,137 +879,109 @@ load integrator1
 box values 0 0 0 0
 
 proc draw_rect {layer box} {
-    lassign $box x1 y1 x2 y2
-    box values $x1 $y1 $x2 $y2
+    box values {*}$box
     paint $layer
 }
 
-# Via with its pads: via1 0.26, via2 0.28, via3 0.32, metal 0.03 past on every side
-# except via2's metal2, which goes 0.045 past in x only (the bar covers y)
+# Draw a via with its pads: via1 0.26, via2 0.28, via3 0.32, metal 0.03 past
+# on every side except via2's metal2, which goes 0.045 past in x only
 proc draw_via {type x y} {
     switch -- $type {
         via1 { set half 26; set pads {metal1 32 32 metal2 32 32} }
         via2 { set half 28; set pads {metal2 37 32 metal3 34 34} }
         via3 { set half 32; set pads {metal3 38 38 metal4 38 38} }
     }
-    foreach {layer px py} $pads {
-        draw_rect $layer [list [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]]
-    }
+    foreach {layer px py} $pads { draw_rect $layer [list [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]] }
     return [list $type [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
 }
 
-# One well under the whole input pair group
-dict for {group boxes} $group_wells { draw_rect nwell [bbox_of $boxes] }
+set vias [lmap prim [lsearch -all -inline -index 0 $drawn via] { lrange $prim 1 3 }]
+set labels [lmap prim [lsearch -all -inline -index 0 $drawn label] { lrange $prim 1 4 }]
+foreach prim $drawn {
+    lassign $prim kind
+    if {$kind eq "inst"} {
+        lassign $prim kind info orient X Y
+        box values 0 0 0 0
+        getcell [dict get $info name] $orient child 0 0 parent $X $Y
+    } elseif {$kind eq "rect" && [lindex $prim 1] ne "comment"} {
+        draw_rect [lindex $prim 1] [lindex $prim 2]
+    }
+}
 
-set vias {}
-set bars {}
-foreach item $placed {
-    lassign $item dx dy prims
-    foreach prim $prims {
-        switch -- [lindex $prim 0] {
-            inst {
-                lassign $prim kind info orient X Y
-                box values 0 0 0 0
-                getcell [dict get $info name] $orient child 0 0 parent [expr {$X + $dx}] [expr {$Y + $dy}]
-            }
-            rect {
-                lassign $prim kind layer box
-                if {$layer eq "comment"} continue
-                lassign $box x1 y1 x2 y2
-                draw_rect $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-            }
-            via {
-                lassign $prim kind type x y
-                lappend vias [list $type [expr {$x + $dx}] [expr {$y + $dy}]]
-            }
-            bar {
-                lassign $prim kind net y right layer
-                if {$layer eq ""} { set layer metal2 }
-                lappend bars [list $net [expr {$y + $dy}] [expr {$right + $dx}] $layer]
-            }
+# Draw one well each for the input pair and the other PMOS, and the
+# substrate ring, its contacts kept off the corners
+set wells [dict create]
+foreach prim [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $drawn rect] nwell] {
+    dict lappend wells [expr {[lindex $prim 2 1] > $top_m}] [lindex $prim 2]
+}
+dict for {upper boxes} $wells { draw_rect nwell [bbox_of $boxes] }
+set sides [list [list $gx1 $gy1 $gx2 [expr {$gy1 + 100}]] [list $gx1 [expr {$gy2 - 100}] $gx2 $gy2] \
+    [list $gx1 $gy1 [expr {$gx1 + 100}] $gy2] [list [expr {$gx2 - 100}] $gy1 $gx2 $gy2]]
+foreach side $sides {
+    draw_rect psd $side
+    draw_rect li [grow $side -8]
+    draw_rect metal1 [grow $side -18]
+    lassign [grow $side -33] x1 y1 x2 y2
+    set cut [expr {$x2 - $x1 > $y2 - $y1 ? [list [expr {$x1 + 127}] $y1 [expr {$x2 - 127}] $y2] : [list $x1 [expr {$y1 + 127}] $x2 [expr {$y2 - 127}]]}]
+    draw_rect psc $cut
+    draw_rect mcon $cut
+}
+
+# Draw wires and trunks; two cuts closer than a via pitch on one trunk
+# become one, with a patch joining the bars
+foreach wire $wires {
+    lassign $wire layer net y x1 x2
+    set half [expr {$layer eq "metal2" ? $BAR / 2 : $LINE / 2}]
+    draw_rect $layer [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+}
+foreach span $spans index [lsearch -all $spans *] {
+    lassign $span net tx lo hi
+    draw_rect metal3 [list [expr {$tx - $TRACK / 2}] $lo [expr {$tx + $TRACK / 2}] $hi]
+    set last ""
+    foreach item [lsort -integer -index 0 [dict get $reach $index]] {
+        lassign $item y layer
+        if {$last ne "" && $y - [lindex $last 0] < 100 && $layer eq [lindex $last 1]} {
+            draw_rect $layer [list [expr {$tx - 40}] [lindex $last 0] [expr {$tx + 40}] $y]
+            continue
         }
+        lappend vias [list [expr {$layer eq "metal2" ? "via2" : "via3"}] $tx $y]
+        set last $item
     }
+    lappend labels [list $net $tx [expr {$lo + 60}] metal3]
 }
 
-# Check that bars of different nets keep their spacing on each layer
-foreach layer {metal2 metal4} room {92 136} {
-    set sorted {}
-    foreach bar $bars { if {[lindex $bar 3] eq $layer} { lappend sorted $bar } }
-    set sorted [lsort -integer -index 1 $sorted]
-    for {set i 1} {$i < [llength $sorted]} {incr i} {
-        lassign [lindex $sorted [expr {$i - 1}]] net_a y_a
-        lassign [lindex $sorted $i] net_b y_b
-        if {$net_a ne $net_b && $y_b - $y_a < $room} { fail "$layer bars $net_a and $net_b at y $y_a and $y_b collide" }
-    }
-}
+# Cut the vias last, so that no later paint covers them
+foreach via $vias { draw_rect {*}[draw_via {*}$via] }
 
-# Trunks in the channel on the left, p and n nets apart
-set trunk_nets $ports
-foreach bar $bars {
-    set net [lindex $bar 0]
-    if {$net ni $trunk_nets} { lappend trunk_nets $net }
-}
-set trunk_nets [by_side $trunk_nets]
-set bottom -600
-set x -400
-set trunk_x [dict create]
-foreach net $trunk_nets {
-    set width [expr {$net in {vdd vss} ? 200 : $TRACK}]
-    set x [expr {$x - $width / 2}]
-    dict set trunk_x $net [list $x $width]
-    set x [expr {$x - $width / 2 - 100}]
-}
-foreach bar $bars {
-    lassign $bar net y right layer
-    lassign [dict get $trunk_x $net] tx
-    if {$layer eq "metal2"} {
-        draw_rect metal2 [list [expr {$tx - 37}] [expr {$y - 32}] $right [expr {$y + 32}]]
-        lappend vias [list via2 $tx $y]
-    } else {
-        draw_rect metal4 [list [expr {$tx - 38}] [expr {$y - $LINE / 2}] $right [expr {$y + $LINE / 2}]]
-        lappend vias [list via3 $tx $y]
-    }
-}
-foreach net $trunk_nets {
-    lassign [dict get $trunk_x $net] tx width
-    set ys {}
-    foreach bar $bars { if {[lindex $bar 0] eq $net} { lappend ys [lindex $bar 1] } }
-    if {$ys eq {}} { fail "port $net has no connection" }
-    set lo [expr {[tcl::mathfunc::min {*}$ys] - 40}]
-    set hi [expr {[tcl::mathfunc::max {*}$ys] + 40}]
-    if {$net in $ports} { set lo $bottom }
-    draw_rect metal3 [list [expr {$tx - $width / 2}] $lo [expr {$tx + $width / 2}] $hi]
-    dict set trunk_x $net [list $tx $width $lo]
-}
-
-# Cuts last, so that no later paint covers them
-foreach via $vias {
-    lassign $via type x y
-    lassign [draw_via $type $x $y] layer box
-    draw_rect $layer $box
-}
-
-# Ports at the bottom edge in the schematic's order, then the internal labels
-set index 1
+# Label the ports in the schematic's order, then the inner nets
+set placed_pins [lsearch -all -inline -index 2 -not $pins {}]
 foreach net $ports {
-    lassign [dict get $trunk_x $net] tx width lo
-    box values [expr {$tx - $width / 2}] $lo [expr {$tx + $width / 2}] [expr {$lo + 100}]
-    label $net c metal3
-    port make $index
-    incr index
+    set k [lsearch -index 0 $placed_pins $net]
+    if {$k < 0} { fail "port $net has no pin" }
+    lassign [lindex $placed_pins $k] net side where
+    switch -- $side {
+        top { box values [expr {$where - 40}] [expr {$cell_top - 80}] [expr {$where + 40}] $cell_top; set layer metal3 }
+        bottom { box values [expr {$where - 40}] $cell_bottom [expr {$where + 40}] [expr {$cell_bottom + 80}]; set layer metal3 }
+        left { box values -$edge [expr {$where - 32}] [expr {-$edge + 80}] [expr {$where + 32}]; set layer metal2 }
+        right { box values [expr {$edge - 80}] [expr {$where - 32}] $edge [expr {$where + 32}]; set layer metal2 }
+    }
+    label $net c $layer
+    port make [expr {[lsearch $ports $net] + 1}]
 }
-foreach net {vgp vgn tail dp dn vcms cmc nb nbf cs ea eb} {
-    if {![dict exists $trunk_x $net]} { fail "no trunk for $net" }
-    lassign [dict get $trunk_x $net] tx width lo
-    box values [expr {$tx - $width / 2}] $lo [expr {$tx + $width / 2}] [expr {$lo + 80}]
-    label $net c metal3
+set named $ports
+foreach entry $labels {
+    lassign $entry net x y layer
+    if {$net in $named} continue
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c $layer
+    lappend named $net
 }
 
 # Write the cell
 cellname delete (UNNAMED)
 select top cell
 lassign [box values] x1 y1 x2 y2
-note [format "cell %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+note [format "cell %.2f x %.2f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
 writeall force
 gds write $gds_out
 note "wrote $gds_out"
