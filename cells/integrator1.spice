@@ -35,10 +35,10 @@ XM7n otan ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8 ad=10.5 as
 XM7p otap ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.40 l=2.00 nf=8 ad=10.5 as=13.12 pd=74.72 ps=93.4
 
 * Miller compensation, bottom plates (c1) on the outputs
-XRzn dp zn vss sky130_fd_pr__res_high_po w=0.69 l=11.83 $ 6.1 kOhm, zero on the output pole
-XCcn zn otan sky130_fd_pr__cap_mim_m3_1 w=21.20 l=21.20 $ 0.91 pF, crossover set at slow_hot
-XRzp dn zp vss sky130_fd_pr__res_high_po w=0.69 l=11.83
-XCcp zp otap sky130_fd_pr__cap_mim_m3_1 w=21.20 l=21.20
+XRzn dp zn vss sky130_fd_pr__res_high_po w=0.69 l=17.70 $ 8.9 kOhm, zero at three times the crossover at fast_hot
+XCcn zn otan sky130_fd_pr__cap_mim_m3_1 w=22.07 l=22.07 $ 0.99 pF, crossover set at slow_hot
+XRzp dn zp vss sky130_fd_pr__res_high_po w=0.69 l=17.70
+XCcp zp otap sky130_fd_pr__cap_mim_m3_1 w=22.07 l=22.07
 
 * output common-mode sensing, 1 MOhm in four segments with 100 fF across
 XRsp1 x1p sp1 vss sky130_fd_pr__res_high_po w=0.35 l=249.92

@@ -100,9 +100,10 @@ def size_ota1():
     beta = C1 / (C1 + virtual_ground_cap)
     log(f"virtual ground {virtual_ground_cap * 1e15:.0f} fF (gate {gate_cap * 1e15:.0f} fF), feedback factor {beta:.2f}")
 
-    # Miller capacitor from the crossover at slow_hot with 30 % margin, because the hot pair
-    # has its lowest gm there and high capacitance slows the loop further
-    target = 1.3 * CROSSOVER
+    # Miller capacitor from the crossover at slow_hot with 20 % margin, because the hot pair
+    # has its lowest gm there and high capacitance slows the loop further. The zero below
+    # lifts the loop gain near crossover, so 20 % gives the extracted crossover of 30 % without it.
+    target = 1.2 * CROSSOVER
     miller_hot = beta * pair["slow_hot"]["gm"] / (2 * math.pi * target)
     miller = miller_hot / CAP_SCALE["slow_hot"]
     miller_side = mim_side(miller)
@@ -134,13 +135,16 @@ def size_ota1():
     one.add("XM6p XM6n", stage2_width, stage2_length, stage2_fingers,
             "LVT and wide for a low Vgs at fast_hot, L = 2 for gain against the summer load")
 
-    # Zero-cancelling resistor at typical, from 1/gm6 times (1 + CL/Cc)
-    zero_resistor = (1 + load / miller) / stage2["tt"]["gm"]
+    # Zero at three times the crossover at fast_hot
+    # Rz is set at fast_hot, where gm6 and the pair's gm are lowest, because a zero on the output
+    # pole at typical left 57.8 deg of extracted margin there. The zero sits at 1/(2 pi Cc (Rz - 1/gm6))
+    # and the crossover at beta gm1/(2 pi Cc), so Rz - 1/gm6 = 1/(3 beta gm1) whatever Cc is.
+    zero_resistor = 1 / stage2["fast_hot"]["gm"] + 1 / (3 * beta * pair["fast_hot"]["gm"])
     zero_width = 0.69
     zero_length = poly_length(zero_resistor, zero_width)
     log(f"Rz {zero_resistor / 1e3:.1f} kOhm")
-    one.add("XRzp XRzn", zero_width, zero_length, 1, f"{zero_resistor / 1e3:.1f} kOhm puts the zero on the output pole",
-            zero_resistor)
+    one.add("XRzp XRzn", zero_width, zero_length, 1,
+            f"{zero_resistor / 1e3:.1f} kOhm, zero at three times the crossover at fast_hot", zero_resistor)
 
     # PMOS current mirrors, one 2.5 uA finger as the unit
     unit = BIAS / 4

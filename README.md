@@ -22,7 +22,7 @@ The loop filter is CIFF with a1/a2 = Rb/Ra = 0.85, chosen by the ideal-loop swee
 
 | cell | contents |
 |---|---|
-| integrator1 | OTA1 (two-stage Miller, pfet_01v8_lvt pair, 0.91 pF Miller Cc sized at slow_hot with a zero-cancelling Rz, resistive-sensing CMFB), Rin and Rdac of 200 kOhm in 1.41 um res_high_po, C1 of six 1 pF MIM units a side; drawn in `layout/` |
+| integrator1 | OTA1 (two-stage Miller, pfet_01v8_lvt pair, 0.99 pF Miller Cc sized at slow_hot, with an Rz that puts a left-half-plane zero at three times the crossover at fast_hot, resistive-sensing CMFB), Rin and Rdac of 200 kOhm in 1.41 um res_high_po, C1 of six 1 pF MIM units a side; drawn in `layout/` |
 | integrator2 | OTA2 at a quarter of OTA1's widths and currents (the CMFB tail keeps OTA1's width), R2 of 800 kOhm, 800 kOhm bleed resistors, C2 of 1.5 pF |
 | summer | Ra = 434 kOhm and Rb = 370 kOhm a side in res_high_po strips |
 | comparator | clock buffer, StrongARM latch, NAND SR latch, DAC drive buffers, and a separate buffer for the bit pin |

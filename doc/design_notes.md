@@ -70,6 +70,35 @@ Figures in this section are schematic simulations with `signoff sim`, at the cor
 
 **Offset margin, result.** `signoff sim signoff/natdsm.toml offset --corner tt,slow_cold,fast_hot` on the extracted integrator1 (every other block schematic), 20 mismatch samples a corner, gave mean - 3 sigma / mean + 3 sigma of -8.10 / +7.66 mV at tt, -8.18 / +7.87 mV at slow_cold and -8.68 / +8.29 mV at fast_hot. That is inside the ±12 mV aimed at, so the input pair was left as it is and no second attempt was needed. The -13.1 mV of the first version came from late decisions, not from the circuit.
 
+**Phase margin of 57.8 degrees at fast_hot, extracted.** Rz had been set to put the zero on the output pole at tt (6.1 kOhm). gm6 is lowest at 125 C, where 1/gm6 is about 3.5 kOhm against 2.9 kOhm at tt, so at fast_hot the zero sat well above the output pole, and the extracted layout took 4 degrees more than the schematic (61.8). Rz is now 1/gm6 + 1/(3 beta gm1) at fast_hot, 8.9 kOhm, which puts a left-half-plane zero at three times the crossover whatever Cc and the load are. The zero lifts the loop gain near crossover, so Cc went from 0.91 to 0.99 pF (the crossover target at slow_hot from 1.3 to 1.2 times 8 MHz), which keeps the extracted crossover at slow_hot above its old value. OTA2 follows through the scaling by four (35.5 kOhm, 0.25 pF).
+
+The attempts below were run with `signoff sim signoff/integrator1.toml loop1 --corner fast_hot` (extracted and `--schematic`) and `signoff sim signoff/natdsm.toml loop1 --corner slow_cold --at temp=125` (slow_hot, extracted). Gain margin is read from the same loop gain.
+
+| Rz (kOhm) | Cc (pF) | margin at fast_hot, extracted (deg) | margin at fast_hot, schematic (deg) | crossover at slow_hot, extracted (MHz) | CMFB margin at fast_hot, extracted (deg) | gain margin at fast_hot, extracted (dB) |
+|---|---|---|---|---|---|---|
+| 6.1 | 0.91 | 57.83 | 61.82 | 8.76 | 56.91 | 13.2 |
+| 8.0 | 0.91 | 61.73 | 66.12 | 9.27 | 58.02 | 12.9 |
+| 9.0 | 0.91 | 63.63 | 68.23 | 9.68 | 58.60 | 12.2 |
+| 10.0 | 0.91 | 65.37 | 70.24 | 10.21 | 59.18 | 11.5 |
+| 12.0 | 0.91 | 68.37 | 73.87 | 11.97 | 60.33 | 10.2 |
+| 8.0 | 1.00 | 65.43 | 69.74 | 8.59 | 59.65 | 13.1 |
+| 9.0 | 1.00 | 67.45 | 71.99 | 8.97 | 60.23 | 12.3 |
+| 10.0 | 1.00 | 69.36 | 74.15 | 9.48 | 60.82 | 11.5 |
+| 7.5 | 0.99 | 63.97 | | 8.54 | 59.16 | 13.5 |
+| 8.9 | 0.99 | 66.69 | 71.22 | 9.01 | 59.95 | 12.4 |
+
+Each step of Rz raises the margin and the crossover but flattens the loop gain above the zero, so the gain margin falls. The zero at four times the crossover (7.5 kOhm) kept 13.5 dB but left the crossover at slow_hot under its old value, so three times was taken. With 8.9 kOhm and 0.99 pF, loop1 gave these figures (slow_hot and fast_cold run as slow_cold and fast_hot with `--at temp=125` and `--at temp=-40`):
+
+| corner | margin, extracted (deg) | margin, schematic (deg) | crossover, extracted (MHz) | CMFB margin, extracted (deg) | gain margin, extracted (dB) |
+|---|---|---|---|---|---|
+| tt | 75.05 (was 64.59) | 80.65 (was 69.42) | 11.21 (was 10.96) | 64.22 (was 61.01) | 11.2 (was 12.8) |
+| slow_cold | 83.10 (was 72.34) | 90.64 (was 78.14) | 14.57 (was 12.74) | 67.42 (was 64.14) | 9.5 (was 13.3) |
+| fast_hot | 66.69 (was 57.83) | 71.22 (was 61.82) | 9.40 (was 9.61) | 59.95 (was 56.91) | 12.4 (was 13.2) |
+| slow_hot | 78.01 (was 67.07) | 83.70 (was 71.99) | 9.01 (was 8.76) | 66.33 (was 63.44) | 12.0 (was 13.7) |
+| fast_cold | 70.52 (was 60.70) | 75.86 (was 65.23) | 13.67 (was 13.48) | 61.27 (was 57.84) | 10.9 (was 12.3) |
+
+DC gain, swing, saturation margin and supply current did not move, because Rz and Cc carry no DC current. The .noise estimate stayed at 19.25, 19.43 and 19.29 uV at tt, slow_cold and fast_hot (125 C), and power at tt went from 238.0 to 237.9 uW. loop2 on the schematic gave 68.4 degrees at fast_hot (was 59.4) and 9.52 MHz at slow_hot (was 9.34), with gain margins of 9.4 to 11.2 dB (were 11.2 to 13.7). The offset row's 20 samples at tt, run seed by seed from the bench's own decks three at a time, gave -8.55 / +5.96 mV against -8.10 / +7.66 mV before. The same seeds before and after correlate at -0.16, so most of each sample's spread comes from the 167-clock record rather than from the mismatch, and the mean shift of -1.1 mV is 1.3 times its standard error.
+
 ## Drawn integrator1
 
 **Extracted integrator1 three times as costly a clock as its schematic.** Magic's extraction gives each finger and dummy its own instance (135 MOSFETs for the schematic's 23). `make netlist` now merges exact parallel copies (model, gate, bulk, source/drain pair, W and L) into one instance with `m=N mult=N`, 27 MOSFETs in all. Both parameters are needed, because the kit scales mismatch by 1/sqrt(l·w·mult) and `m` alone would share one draw among the N fingers. ngspice's `m` also multiplies the areas and perimeters on its line, so each merged line carries its nets' summed areas and perimeters divided by N, and `natdsm/merge.py` refuses a merge that changes any net's total. The two netlists were run side by side on the drawn cell of commit 4749b94, one corner at a time with `signoff sim` on a machine shared with two other workers:
