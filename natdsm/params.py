@@ -685,7 +685,11 @@ def integrator1_view(netlist):
         lines = handle.read().splitlines()
     for index, line in enumerate(lines):
         if line.lower().startswith(".subckt integrator1 "):
-            comment = lines[index - 1].lower() if index else ""
+            # Read every comment line above it, because signoff titles the project's own extraction twice
+            above = index
+            while above > 0 and lines[above - 1].startswith("*"):
+                above -= 1
+            comment = " ".join(lines[above:index]).lower()
             return "extracted layout" if "extracted" in comment else "schematic"
     raise MeasurementError(f"{netlist} holds no integrator1")
 

@@ -307,6 +307,8 @@ def test_integrator1_view(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("* The cells\n* integrator1, extracted by Magic\n.subckt integrator1 inp inn\n.ends\n")
     assert params.integrator1_view(path) == "extracted layout"
+    path.write_text("* The cells\n* integrator1, extracted by the project\n* integrator1\n.subckt integrator1 inp inn\n.ends\n")
+    assert params.integrator1_view(path) == "extracted layout"
     path.write_text("* The cells\n* integrator1\n.subckt integrator1 inp inn\n.ends\n")
     assert params.integrator1_view(path) == "schematic"
     path.write_text("* The cells\n.subckt summer a b\n.ends\n")
