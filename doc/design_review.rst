@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor version. Each finding below is a case that broke the plan, with the fix taken and the test or run that covers it. Findings R1 to R11 come from the first review, S1 to S5 from the second, D1 to D16 from the review of the first transistor version, and E1 to E5 from the review of the plan for the drawn block, the model and the logic. A finding that still waits for a part that is not built stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first transistor version. Each finding below is a case that broke the plan, with the fix taken and the test or run that covers it. Findings R1 to R11 come from the first review, S1 to S5 from the second, D1 to D16 from the review of the first transistor version, E1 to E5 from the review of the plan for the drawn block, the model and the logic, F1 to F15 from the review of the drawn integrator1, the model and the test logic, and G1 to G5 from the review of the plan for the merged extraction, the test logic and the decimator. A finding that still waits for a part that is not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,103 @@ The plan was reviewed twice before and during the first transistor version. Each
      - Serious
      - The lock orders the rows longest first. ``.ci/run`` starts the integrator1 configuration beside natdsm's.
      - The clean-clone CI run named in the README took 106 minutes against the 30 aimed at, set by the extracted integrator1's cost per clock; ``ci_time`` stays in ``signoff/pending`` with the analysis in ``doc/design_notes.md``.
+   * - F1
+     - CI ran 104 to 106 minutes, because the extracted integrator1 gave each of its 101 fingers and 34 dummies its own instance and each whole-modulator clock cost 0.56 s against 0.21 s on the schematic.
+     - Serious
+     - ``make netlist`` merges exact parallel copies of Magic's extraction into one instance with ``m=N mult=N`` (117 MOSFETs into 27 on the redrawn cell), and the cell's ``extracted`` key in both configurations points at it, so LVS and pex judge it.
+     - ``tests/test_extraction.py``; the side-by-side runs of loop1 at every corner and of startup, noise and offset (20 seeds) at tt in ``doc/design_notes.md`` (Drawn integrator1); the CI time in the README.
+   * - F2
+     - Every n net of integrator1 was drawn longer than its p twin (otan 153.9 against otap 132.9 fF, sfn 57.9 against sfp 39.9 fF), because the trunk channel put p nets first and n nets last.
+     - Serious
+     - The cell is a mirror about its axis. Twin trunks sit at ±x in one table and span the union of both, and each bar's nets are in mirrored order.
+     - ``balance`` in ``signoff/integrator1.toml`` (rows ``balance_large``, ``balance_small`` and ``balance_coupling``), in the CI run named in the README; ``tests/test_extraction.py``.
+   * - F3
+     - The input pair had no substrate tap within 15 um, and its well sat 3 um from the output stage's n-well.
+     - Serious
+     - A p+ ring on vss (psd, li and met1) 1 um outside the pair's n-well. The output stage's n-well is now 59.2 um away.
+     - DRC and LVS of ``signoff/integrator1.toml`` in the CI run named in the README, and ``doc/integrator1_layout.png``.
+   * - F4
+     - The test logic's flow accepted an infinite slack (1e39) when the clock port was not found.
+     - Serious
+     - Open. The flow check is to refuse a slack that is not finite or exceeds a period, a clock that misses a register, and unconstrained endpoints.
+     - None yet. ``flow_clock`` in ``signoff/pending``.
+   * - F5
+     - Power-up with test_en high showed a false verdict (done and pass high, count 171 until clock 302).
+     - Serious
+     - Open. A reset input that clears the logic, and a bench that checks done, pass and count at every clock from power-up.
+     - None yet. ``testlogic_power_up`` in ``signoff/pending``.
+   * - F6
+     - pass rejects 0.7% of good dies, because its second-integrator screen has no margin.
+     - Serious
+     - Open. pass is to be the count against its window, with the screen as its own output.
+     - None yet. ``testcount`` in ``signoff/pending``, with the attempts in ``doc/design_notes.md``.
+   * - F7
+     - The testmode comparison sets a noisy model against noiseless transistors.
+     - Serious
+     - Open. The quiet copy of the parameter file, as in the sine bench.
+     - None yet. ``testmode_quiet_model`` in ``signoff/pending``.
+   * - F8
+     - C1 sat far from the input pair, with 194 to 242 um of metal4 virtual-ground wire over the first-stage loads, on 50,554 um2.
+     - Moderate
+     - C1 is drawn as a 2 x 3 array on each side of the input pair, Rin, Rdac and the sensing resistors are folded, and the cell is 34,887 um2.
+     - ``signoff/integrator1.toml`` (figure ``integrator1.area_um2``) in the CI run named in the README; the C1 arrangement is explained in ``doc/design_notes.md``.
+   * - F9
+     - Every Rinn strip touched an Rdacp strip, no Rinp strip touched a DAC strip, and the sensing strips alternated with no end dummies.
+     - Moderate
+     - Rin and Rdac are ordered Rdacp Rinp Rinn Rdacn and mirrored in the next group. The sensing array is common-centroid (p n n p n p p n) with a dummy at each end.
+     - LVS and the ``balance`` rows of ``signoff/integrator1.toml`` (each chain node's pair is printed) in the CI run named in the README.
+   * - F10
+     - The model agreement rows pass realistic parameter errors, such as a 7% short tau or a DAC level 6% high.
+     - Moderate
+     - Open. Replay the transistor bitstream through the model's loop filter and compare x1 and x2 sample by sample.
+     - None yet. ``model_replay`` in ``signoff/pending``.
+   * - F11
+     - The model averages the comparator's and the DAC's rising and falling delays, so it cannot make distortion.
+     - Moderate
+     - Open. Separate delays in the model. The sine bench now prints the transistors' HD2 and HD3.
+     - ``sine`` at tt prints ``hd2_dbc`` and ``hd3_dbc``; the model's are not printed yet. ``model_distortion`` in ``signoff/pending``.
+   * - F12
+     - The logic bench never drives the edges of the judged span, so three known mutants pass.
+     - Moderate
+     - Open. Scripted runs at the span's edges against an event reference written apart from the RTL.
+     - None yet. ``logic_bench_edges`` in ``signoff/pending``.
+   * - F13
+     - Small inputs make harmonics (-53 to -57 dBc at -40 dBFS on the model).
+     - Moderate
+     - Open. Measure it through the decimation filter, then dither or the third-order loop.
+     - None yet. ``small_input_tones`` in ``signoff/pending``.
+   * - F14
+     - Under 300 clocks holds for one polarity only; two take 588.
+     - Minor
+     - Open. The datasheet is to state both tests.
+     - None yet. ``test_polarities`` in ``signoff/pending``.
+   * - F15
+     - ``make demo`` stopped on a fresh clone for want of the layout, and wrote the committed ``doc/spectrum.png``.
+     - Minor
+     - ``make demo`` builds the layout, the merged netlist and the model, and writes its plot to ``build/demo/spectrum.png``. ``make spectrum-png`` redraws the committed plot from a sign-off run.
+     - ``make demo`` in a fresh clone with an empty HOME, timed in the README.
+   * - G1
+     - A merge that keeps one copy's junction areas gives N times the junction or none of it.
+     - Serious
+     - The merge writes each net's summed areas and perimeters divided by N and refuses any change of a net's total m x area or m x perimeter.
+     - ``tests/test_extraction.py`` (a case with unequal and flipped copies, and a keep-first-copy merge that must fail); loop1's loop gain merged against unmerged at every corner in ``doc/design_notes.md`` (Drawn integrator1).
+   * - G2
+     - With pass as the window, a dead x2 passes.
+     - Serious
+     - Open. The dead-x2 fault is to aim at the model's x2 rms row.
+     - None yet. ``testmode_dead_x2`` in ``signoff/pending``.
+   * - G3
+     - sinc3 by 16 gives only 70.6 dB on the bands that fold at the first decimation.
+     - Serious
+     - Open. sinc4 in the decimation filter.
+     - None yet. ``decimator`` in ``signoff/pending``.
+   * - G4
+     - Full scale at ±2^23 overflows 24 bits.
+     - Serious
+     - Open. Full scale at ±2^22 with a saturating output.
+     - None yet. ``decimator`` in ``signoff/pending``.
+   * - G5
+     - One polarity misses a gain error hidden by an offset.
+     - Moderate
+     - Open. The datasheet is to give the one-polarity and the two-polarity test with what each covers.
+     - None yet. ``test_polarities`` in ``signoff/pending``.

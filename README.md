@@ -138,7 +138,7 @@ You need the following on the machine:
 
 `.ci/run` installs all of these that a fresh machine lacks, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
-To run the whole modulator at typical converting a -6 dBFS 1 kHz sine, which prints the test-mode counts and the SQNDR and writes `doc/spectrum.png` (about 25 minutes on four cores):
+To run the whole modulator at typical in test mode and converting a -6 dBFS 1 kHz sine, which builds integrator1's layout, its merged netlist and the model first, prints the test-mode counts, the SQNDR, HD2 and HD3, and writes `build/demo/spectrum.png` (DEMO_TIME in a fresh clone with an empty HOME):
 
     make demo
 
@@ -146,7 +146,7 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (integrator1's GDS in `build/gds`, drawn by `layout/integrator1.tcl` with Magic's device generators), `make layout-png` (`doc/integrator1_layout.png`), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (integrator1's GDS in `build/gds`, drawn by `layout/integrator1.tcl` with Magic's device generators), `make netlist` (Magic's extraction of it with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
 
 ## Documents
 

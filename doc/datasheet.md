@@ -155,4 +155,4 @@ The input-referred noise density is a .noise estimate on the extracted integrato
 
 ![integrator1 layout](integrator1_layout.png)
 
-integrator1 is 292.5 by 172.8 um (50,554 um2). It is drawn by `layout/integrator1.tcl` with the kit's device generators, and the plot by `layout/plot.py` (`make layout-png`).
+integrator1 is 183.2 by 190.4 um (34,887 um2), drawn as a mirror about its vertical axis: the half circuit driven from vgp on the left and its twin on the right, C1 in a 2 x 3 array on each side of the input pair, the input pair inside a p+ guard ring, and the folded Rin/Rdac and sensing arrays across the bottom and top. It is drawn by `layout/integrator1.tcl` with the kit's device generators, and the plot by `layout/plot.py` (`make layout-png`).

@@ -112,6 +112,16 @@ DC gain, swing, saturation margin and supply current did not move, because Rz an
 
 loop1's complex loop gain, differential and common mode, agreed within 2.1e-8 of its magnitude at every one of the 181 frequencies from 1 Hz to 1 GHz and at every corner, so the merge moves no capacitance. The offset samples differ seed by seed (correlation 0.16), because the merged netlist draws one mismatch value for each merged device instead of one a finger. The sigmas agree within their sampling error: their variance ratio of 0.64 lies inside the 95% interval of an F(19, 19) ratio (0.40 to 2.53).
 
+**n nets drawn longer than their p twins.** The first drawn integrator1 put p trunks first and n trunks last in its routing channel, and sorted each bar's nets by side without mirroring them, so each n trunk sat about 22 µm further out. The extraction gave otan 153.9 fF against otap 132.9 fF and sfn 57.9 fF against sfp 39.9 fF, a worst imbalance of 31% (`python3 benches/balance.py` on that extraction). The redrawn cell puts the half circuit driven from vgp left of the axis and its mirror image right of it. Twin trunks sit at ±x in one table and are drawn over the union of both spans, so they have equal length. The balance bench then gave 0.29% for pairs over 50 fF, 0.09 fF below and a coupling ratio of 0.50, and the area fell from 50,554 to 34,887 µm².
+
+**Couplings without a twin.** The first mirrored draft still coupled inp 2.6 fF to vgn only, dacp and dacn 8.4 and 2.8 fF to their trunks, scp 6.9 fF to snf only and otan 2.4 fF to vss. Rin's array is symmetric under a half turn, so twin port exits left it at different heights. The ports now run straight out of Rin's ends to the side edges, the bias and degeneration resistors are mirrored pairs in the OTA column, each ring is tied at opposite corners (all four for MOS rows), and M6's source bar runs both ways to its vss trunks. The pair's gates got slots on both sides of each row, which removed 1 fF of vg-to-vss difference for 13 fF more on each vg (0.2% of C1) and 351 µm².
+
+**Design rule errors on the compact floorplan.** Two cs bars landed 0.34 µm apart on one trunk (m2.2, via2.2), so cuts closer than a via pitch on a trunk now merge into one with a metal2 patch. Via3s on C1's bars and trunks beside C1 came within 1.34 µm of the capacitor (capm.11, capm.2b), so the bars now sit 1 µm off the plates and the channel keeps 1.34 µm clear. Separate n-wells for the two PMOS rows broke nwell.2a and left their well ring off vdd, so one n-well covers both rows with a vdd link.
+
+**Folded resistors 0.5% higher.** Each Rin and Rdac segment is a hairpin of two half-length strips, which adds one contact resistance a strip (254.8 Ω on 49.85 kΩ). Rin and Rdac rise together, so their ratio and the loop gain are kept, and τ1 rises about 0.5%. The sensing resistors rise 0.21%.
+
+**C1 as two mirrored arrays.** C1 is drawn as a 2 x 3 array of units on each side of the input pair, the p array the mirror image of the n array, and not as one 2 x 6 common-centroid array. A common-centroid array would take each virtual-ground wire across the axis and over the other side's units, which the mirror and the short vg wires rule out. A gradient along the axis then cancels, and one across it mismatches C1p and C1n, which turns input common mode into a small differential error but leaves the differential gain set by the sum.
+
 **signoff extract hands back the project's netlist.** With `extracted` set, `signoff extract` writes the netlist that the key names rather than Magic's, so a merge driven by the sign-off configuration would read its own output. `make netlist` extracts through `layout/extract.toml`, which lists the drawn cell without the key.
 
 ## Model and test logic
