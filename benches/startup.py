@@ -34,7 +34,11 @@ def main():
     # Find when the bit keeps toggling: every window of eight bits from then on holds both levels
     edges = measure.crossings(time, clock, supply / 2, rising=False)
     edges = edges[edges > start]
-    bits, late = bench.bits_after_check(time, clock, bit, supply, edges, "startup")
+    # Print the latest decision for its row instead of refusing the record, because a die with a
+    # dead second integrator decides its first clock late at slow_cold and its start-up figures
+    # must still be read
+    bits = measure.bits_at(time, bit, edges, supply)
+    late = bench.latest_decision(time, clock, bit, supply, edges[0] - period / 2, label="startup")
     toggle_settle = max(edges[measure.toggling_from(bits, WINDOW)] - start, 0.0)
 
     # Compare the end state with VREF and x2's swing with the ideal loop at zero input

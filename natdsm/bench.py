@@ -16,10 +16,16 @@ def read(name, vectors):
     return wave.read(os.path.join(os.environ["SIGNOFF_DIR"], name), vectors)
 
 
-def refuse_late_decisions(time, clock, bit, supply, start, limit_ns=LATE_NS, label="bit"):
-    """Latest bit edge after start, in ns from its rising clock edge; a record beyond limit_ns is refused"""
+def latest_decision(time, clock, bit, supply, start, label="bit"):
+    """Latest bit edge after start, in ns from its rising clock edge"""
     late = float(measure.decision_delays(time, clock, bit, supply, start=start).max()) * 1e9
     print(f"{label}: latest decision {late:.2f} ns after the rising clock edge", flush=True)
+    return late
+
+
+def refuse_late_decisions(time, clock, bit, supply, start, limit_ns=LATE_NS, label="bit"):
+    """Latest bit edge after start, in ns from its rising clock edge; a record beyond limit_ns is refused"""
+    late = latest_decision(time, clock, bit, supply, start, label)
 
     # Refuse a record in which the simulator held the latch undecided
     if not late <= limit_ns:

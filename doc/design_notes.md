@@ -124,6 +124,8 @@ loop1's complex loop gain, differential and common mode, agreed within 2.1e-8 of
 
 **signoff extract hands back the project's netlist.** With `extracted` set, `signoff extract` writes the netlist that the key names rather than Magic's, so a merge driven by the sign-off configuration would read its own output. `make netlist` extracts through `layout/extract.toml`, which lists the drawn cell without the key.
 
+**Dead second integrator not caught at slow_cold.** In the first CI run on the redrawn cell, the ib2_open fault's startup run at slow_cold gave no figures: with OTA2 unbiased, the comparator's first decision after the supply reached 90% came 31.0 ns after its clock edge, and the startup bench refused the record, so signoff counted the fault as missed although x2 swung 0.077 and 0.434 of the ideal at tt and fast_hot. The startup bench now prints the latest decision and a row, startup_decision, holds it at 20 ns or less at every corner, so a late decision still fails sign-off while the faulty die's figures are read (x2 swing 0.052 at slow_cold). The other whole-modulator benches still refuse a record with a late decision, because their figures come from its bits.
+
 ## Model and test logic
 
 **Verilator build time.** The model advances each sub-step by one matrix exponential of the loop, and with Verilator's default loop unrolling the build took 6.5 to 7.7 minutes. `--unroll-count 1` (and `--unroll-stmts 1` for the logic bench) keeps the loops rolled, and the build takes 13 to 35 s.
