@@ -42,7 +42,7 @@ def main():
     axes.axvline(10e3, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS (Hann, sine peak bin)")
-    axes.set_title(f"sine bench, transistors with the extracted integrator1, tt, -6 dBFS 1 kHz: SQNDR {sqndr:.1f} dB", fontsize=9)
+    axes.set_title(f"sine bench at tt, extracted integrator1, -6 dBFS 1 kHz: SQNDR {sqndr:.1f} dB", fontsize=9)
     axes.set_ylim(-160, 0)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

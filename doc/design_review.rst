@@ -110,7 +110,7 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - D4
      - At slow_hot OTA2's CMFB tail had 36 mV of saturation margin and both crossovers sat near 8 MHz, because Cc was sized at fast_hot.
      - Serious
-     - Cc sized at slow_hot (0.91 pF in OTA1, 0.23 pF in OTA2). OTA2's CMFB tail and its diode keep OTA1's widths at a quarter of the current.
+     - Cc sized at slow_hot (0.91 pF in OTA1, 0.23 pF in OTA2, since raised to 0.99 and 0.25 pF beside a larger Rz, as the design notes record). OTA2's CMFB tail and its diode keep OTA1's widths at a quarter of the current.
      - ``make crossings`` runs the block benches at slow_hot and fast_cold and writes ``doc/crossings.md``, failures included.
    * - D5
      - offset, testmode, tone and startup ran at the default trtol with no breakpoints, where the latch can be held metastable and a bit read late.

@@ -52,45 +52,46 @@ The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd,
 
 ## Results
 
-The figures below come from one CI run: `.ci/run` in a clean clone of commit ef1a32f with an empty HOME, started on 23 December 2026, which ended SIGNOFF PASS for both configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1 and noise use integrator1 extracted from its layout (capacitance only) with every other block as a transistor schematic, loop2's amplifier is the integrator2 schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrator1, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
+The figures below come from one CI run: `.ci/run` in a clean clone of commit 77cc8ce with an empty HOME, started on 24 December 2026, which ended SIGNOFF PASS for both configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1 and noise use integrator1 extracted from its layout (capacitance only, exact parallel copies merged by `make netlist`) with every other block as a transistor schematic, loop2's amplifier is the integrator2 schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrator1, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
 
 | row | limit | tt | slow_cold | fast_hot | unit | bench | netlist |
 |---|---|---|---|---|---|---|---|
-| sine_tt | ≥ 76 | 86.42 |  |  | dB | sine | extracted integrator1 |
-| tone_gain | -0.5 to 0.5 | -0.004 | 0.002 | -0.008 | dB | tone | extracted integrator1 |
-| testmode_pos | 154 to 166 | 159 | 159 | 160 | ones of 256 | testmode | extracted integrator1 |
+| sine_tt | ≥ 76 | 84.73 |  |  | dB | sine | extracted integrator1 |
+| tone_gain | -0.5 to 0.5 | -0.005 | 0.003 | -0.007 | dB | tone | extracted integrator1 |
+| testmode_pos | 154 to 166 | 160 | 159 | 160 | ones of 256 | testmode | extracted integrator1 |
 | testmode_neg | 90 to 102 | 97 | 97 | 97 | ones of 256 | testmode | extracted integrator1 |
-| offset | -15 to 15 | -8.101 / 7.662 | -8.182 / 7.874 | -8.683 / 8.287 | mV | offset | extracted integrator1 |
-| model_agreement_pos | ≤ 3 | 1 | 1 | 0 | counts | testmode | extracted integrator1 |
+| offset | -15 to 15 | -9.748 / 10.89 | -9.133 / 10.36 | -10.23 / 11.42 | mV | offset | extracted integrator1 |
+| model_agreement_pos | ≤ 3 | 0 | 1 | 1 | counts | testmode | extracted integrator1 |
 | model_agreement_neg | ≤ 3 | 1 | 1 | 1 | counts | testmode | extracted integrator1 |
-| sndr | ≥ 72 | 82.01 | 82.37 | 82.13 | dB | model, parameters from the extracted integrator1 | model |
-| noise | ≤ 30 | 19.25 | 19.43 | 19.29 | uVrms | noise | extracted integrator1 |
-| pm_integrator1 | ≥ 55 | 64.59 | 72.34 | 57.83 | deg | loop1 | extracted integrator1 |
-| pm_integrator1_cm | ≥ 45 | 61.01 | 64.14 | 56.91 | deg | loop1 | extracted integrator1 |
-| pm_integrator2 | ≥ 50 | 66.95 | 75.56 | 59.42 | deg | loop2 | schematic integrator2 |
-| pm_integrator2_cm | ≥ 45 | 51.16 | 49.33 | 51.3 | deg | loop2 | schematic integrator2 |
-| startup | ≤ 20 | 2.534 | 2.546 | 2.919 | us | startup | extracted integrator1 |
-| power | ≤ 400 | 238 |  |  | uW | power | extracted integrator1 |
+| sndr | ≥ 72 | 81.89 | 81.43 | 81.87 | dB | model, parameters from the extracted integrator1 | model |
+| noise | ≤ 30 | 19.27 | 19.45 | 19.31 | uVrms | noise | extracted integrator1 |
+| pm_integrator1 | ≥ 55 | 76.9 | 85.92 | 68.17 | deg | loop1 | extracted integrator1 |
+| pm_integrator1_cm | ≥ 45 | 70.16 | 72.69 | 66.56 | deg | loop1 | extracted integrator1 |
+| pm_integrator2 | ≥ 50 | 77.6 | 87.28 | 68.38 | deg | loop2 | schematic integrator2 |
+| pm_integrator2_cm | ≥ 45 | 53.7 | 51.84 | 53.91 | deg | loop2 | schematic integrator2 |
+| startup | ≤ 20 | 2.536 | 2.546 | 2.92 | us | startup | extracted integrator1 |
+| power | ≤ 400 | 237.9 |  |  | uW | power | extracted integrator1 |
 | logic_bench | ≤ 0 | 0 |  |  | failures | logic | logic |
 | logic_reset | ≤ 0 | 0 |  |  | outputs | logic | logic |
 | flow_route | ≤ 0 | 0 |  |  | violations | flow | logic |
-| flow_setup_slow | ≥ 0 | 4.340 |  |  | ns | flow | logic |
+| flow_setup_slow | ≥ 0 | 4.34 |  |  | ns | flow | logic |
 | flow_hold_slow | ≥ 0 | 0.618 |  |  | ns | flow | logic |
 | flow_setup_fast | ≥ 0 | 7.705 |  |  | ns | flow | logic |
 | flow_hold_fast | ≥ 0 | 0.1822 |  |  | ns | flow | logic |
-| startup_cm | ≤ 50 | 8.81 | 10.64 | 14.48 | mV | startup | extracted integrator1 |
-| startup_x2_swing | ≥ 0.5 | 0.854 | 0.585 | 1.124 | ratio | startup | extracted integrator1 |
-| sine_model_agreement | -3 to 3 | -1.65 |  |  | dB | sine | model and extracted integrator1 |
+| startup_cm | ≤ 50 | 8.77 | 10.64 | 14.36 | mV | startup | extracted integrator1 |
+| startup_x2_swing | ≥ 0.5 | 0.85 | 0.621 | 1.48 | ratio | startup | extracted integrator1 |
+| startup_decision | ≤ 20 | 1.308 | 1.77 | 1.149 | ns | startup | extracted integrator1 |
+| sine_model_agreement | -3 to 3 | 1.54 |  |  | dB | sine | model and extracted integrator1 |
 | testmode_logic_pass_pos | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
 | testmode_logic_pass_neg | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
 | testmode_logic_done | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
 | testmode_logic_count_pos | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrator1 |
 | testmode_logic_count_neg | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrator1 |
-| model_x1_rms | ≤ 8 | 0.669 | 2.178 | 2.413 | % | testmode | extracted integrator1 |
-| model_x2_rms | ≤ 25 | 8.878 | 13.67 | 0.86 | % | testmode | extracted integrator1 |
-| crossover_integrator1 | ≥ 8 | 10.96 | 12.74 | 9.607 | MHz | loop1 | extracted integrator1 |
-| crossover_integrator2 | ≥ 8 | 11.91 | 13.59 | 10.67 | MHz | loop2 | schematic integrator2 |
-| gain_integrator1 | ≥ 60 | 76.91 | 79.99 | 66.87 | dB | loop1 | extracted integrator1 |
+| model_x1_rms | ≤ 8 | 0.077 | 2.965 | 0.33 | % | testmode | extracted integrator1 |
+| model_x2_rms | ≤ 25 | 10.52 | 4.323 | 9.948 | % | testmode | extracted integrator1 |
+| crossover_integrator1 | ≥ 8 | 11.64 | 14.96 | 9.862 | MHz | loop1 | extracted integrator1 |
+| crossover_integrator2 | ≥ 8 | 12.07 | 15.38 | 10.35 | MHz | loop2 | schematic integrator2 |
+| gain_integrator1 | ≥ 60 | 76.92 | 80 | 66.88 | dB | loop1 | extracted integrator1 |
 | gain_integrator2 | ≥ 60 | 73.21 | 76.72 | 63.24 | dB | loop2 | schematic integrator2 |
 | saturation_integrator1 | ≥ 50 | 95.86 | 80.16 | 58.08 | mV | loop1 | extracted integrator1 |
 | saturation_integrator2 | ≥ 50 | 177.2 | 141.9 | 64.03 | mV | loop2 | schematic integrator2 |
@@ -100,25 +101,70 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit ef1
 | comparator_regeneration | ≤ 100 | 52.28 | 60.35 | 50.22 | ps | comparator | schematic |
 | summer_delay | ≤ 15 | 4.17 | 5.018 | 3.442 | ns | summer | schematic |
 | comparator_delay | ≤ 15 | 1.095 | 1.67 | 0.903 | ns | comparator | schematic |
-| teststring_tap_pos | 218.25 to 231.75 | 222.03 | 221.90 | 221.95 | mV | teststring | schematic |
-| teststring_tap_neg | -231.75 to -218.25 | -222.02 | -221.90 | -221.96 | mV | teststring | schematic |
-| teststring_cm | 440 to 460 | 451.40 | 451.11 | 451.89 | mV | teststring | schematic |
-| teststring_leakage | ≤ 10 | 0.0024 | 0.0018 | 0.70 | nA | teststring | schematic |
-| teststring_off_current | ≤ 100 | 0.011 | 0.0045 | 2.29 | nA | teststring | schematic |
+| teststring_tap_pos | 218.25 to 231.75 | 222 | 221.9 | 221.9 | mV | teststring | schematic |
+| teststring_tap_neg | -231.75 to -218.25 | -222 | -221.9 | -222 | mV | teststring | schematic |
+| teststring_cm | 440 to 460 | 451.4 | 451.1 | 451.9 | mV | teststring | schematic |
+| teststring_leakage | ≤ 10 | 0.002434 | 0.0018 | 0.6996 | nA | teststring | schematic |
+| teststring_off_current | ≤ 100 | 0.01103 | 0.004508 | 2.289 | nA | teststring | schematic |
 
-integrator1 signed off on its own (`signoff/integrator1.toml`, kind analog) with zero DRC errors in KLayout and Magic, an LVS match in netgen, an area of 50,554 um2 and 2,396 fF of extracted wiring capacitance. Its phase-margin row read 64.59, 72.34 and 57.83 degrees at tt, slow_cold and fast_hot.
+The sine bench at tt also printed HD2 at -97.99 dBc and HD3 at -91.54 dBc, from the mean spectrum of its four records (`doc/spectrum.png`, drawn from this run's records by `make spectrum-png`). HD3 stands 2 to 4 dB above its neighbouring bins (-93.5 and -95.7 dBc), so it is close to the shaped-noise floor of four records. The model on the same records reads -96.1 dBc at that bin.
+
+## integrator1 as drawn
+
+integrator1 signed off on its own (`signoff/integrator1.toml`, kind analog) in the same run, with zero DRC errors in KLayout and Magic, an LVS match in netgen and its rows met:
+
+| figure | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| pm_integrator1 (at least 55) | 76.9 | 85.92 | 68.17 | deg |
+| balance_large, pairs over 50 fF (at most 3) | 0.286 | | | % |
+| balance_small, pairs of 50 fF or less (at most 1) | 0.086 | | | fF |
+| balance_coupling, third-net couplings (at most 1) | 0.502 | | | of the allowance |
+
+The balance bench (`benches/balance.py`) reads the capacitors of the netlist that sign-off simulates and prints, for each differential pair, both totals, their difference in fF and in %, and the worst coupling to a third net against its twin's. The capacitance figures hold at every corner, because the extraction has one set of capacitors.
+
+The cell was redrawn as a mirror about its vertical axis, with a p+ guard ring round the input pair, C1 beside the pair, folded resistor strips and the resistor arrays ordered for matching. At the same time, OTA1's Miller zero resistor went from 6.1 to 8.9 kOhm and its Miller capacitor from 0.91 to 0.99 pF, to raise the phase margin at fast_hot (`doc/design_notes.md`), and OTA2 followed through the scaling by four. The table gives the CI run of commit ef1a32f (before) against this run (after):
+
+| figure | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| area | 50,554 / 34,887 | | | um2 |
+| extracted wiring capacitance | 2,396 / 1,792 | | | fF |
+| worst p/n imbalance, pairs over 50 fF | 31.2 / 0.286 | | | % |
+| worst p/n imbalance, pairs of 50 fF or less | 10.4 / 0.086 | | | fF |
+| pm_integrator1 | 64.59 / 76.9 | 72.34 / 85.92 | 57.83 / 68.17 | deg |
+| pm_integrator1_cm | 61.01 / 70.16 | 64.14 / 72.69 | 56.91 / 66.56 | deg |
+| crossover_integrator1 | 10.96 / 11.64 | 12.74 / 14.96 | 9.607 / 9.862 | MHz |
+| gain_integrator1 | 76.91 / 76.92 | 79.99 / 80 | 66.87 / 66.88 | dB |
+| noise (.noise estimate) | 19.25 / 19.27 | 19.43 / 19.45 | 19.29 / 19.31 | uVrms |
+| offset, mean - 3 sigma | -8.10 / -9.75 | -8.18 / -9.13 | -8.68 / -10.23 | mV |
+| offset, mean + 3 sigma | 7.66 / 10.89 | 7.87 / 10.36 | 8.29 / 11.42 | mV |
+| pm_integrator2 | 66.95 / 77.6 | 75.56 / 87.28 | 59.42 / 68.38 | deg |
+| pm_integrator2_cm | 51.16 / 53.7 | 49.33 / 51.84 | 51.3 / 53.91 | deg |
+| crossover_integrator2 | 11.91 / 12.07 | 13.59 / 15.38 | 10.67 / 10.35 | MHz |
+| sine_tt | 86.42 / 84.73 | | | dB |
+
+Of the phase-margin gain at fast_hot, the redraw alone gave 1.3 degrees (59.12 with the old Rz and Cc) and the new Rz and Cc the rest. Four figures got worse:
+- The offset's spread grew, with a sigma of 3.4 mV at tt against 2.6 mV. The redrawn cell has the same device areas, so the kit's mismatch gives it the same variance, but its devices are numbered differently and the same seeds draw differently. At tt, 60 samples (`signoff sim signoff/natdsm.toml offset --corner tt --samples 60`, on commit 77cc8ce outside CI) gave a sigma of 3.18 mV, 95% interval 2.70 to 3.88 mV, and mean ± 3 sigma of -9.22 / +9.88 mV. The 20 samples before gave 2.63 mV, 95% interval 2.00 to 3.84 mV, so the two overlap and the rise is not resolved by these samples. The margin to ±15 mV is 3.6 mV at worst (fast_hot).
+- sine_tt fell 1.7 dB. The ideal loop gives 84.5 dB on the same four noiseless records (`doc/design_notes.md`, second harmonic), so both figures lie at the records' quantization limit, and any change of the circuit changes the bits.
+- crossover_integrator2 fell 0.32 MHz at fast_hot, because OTA2's Miller capacitor grew with OTA1's by the scaling by four. It stays above its 8 MHz row, which OTA2 meets with most margin at slow_hot.
+- The noise rose 0.02 uVrms, because the folded Rin and Rdac gain one contact a strip and read 0.5% higher. The same contacts raise tau1 by about 0.5%.
+
+The loop gain margins, which no row holds, fell by 1 to 4 dB to 9.5 to 12.4 dB on the extraction of the old layout, the price of the larger Rz (`doc/design_notes.md`). They were not measured on the redrawn cell.
+
+## Faults
 
 Each planted fault was caught in that run:
 
 | fault | patch | row that fails |
 |---|---|---|
-| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing (ratio 0.102, 0.070 and 0.474 at tt, slow_cold and fast_hot) |
-| ib2_open_pass | the same | testmode_logic_pass_pos (pass read 0 at every corner, with counts of 159 to 160 and 97) |
-| rin_contact | one Rin segment's contact left out of the layout script | lvs (integrator1) |
+| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing (ratio 0.077, 0.052 and 0.434 at tt, slow_cold and fast_hot) |
+| ib2_open_pass | the same | testmode_logic_pass_pos (pass read 0 at every corner) |
+| rin_contact | the via1 at the left-end joints of the p resistor chains left out of the layout script | lvs (integrator1) |
 | c2_unscaled | C2 drawn as C1's six 1 pF units, so tau2 is four times too long | sndr |
 | testcount_no_restart | the test logic restarts only when test_en rises | logic_bench |
 
-The CI run took 106 minutes on this machine's 8 cores, against the 30 minutes aimed at; the run of commit 35d26b2 before it took 104 minutes and 582 minutes of CPU. The critical path is the four sine records with the extracted integrator1, which ran about 82 minutes each on one thread beside the 60 offset runs and the other benches, followed by 19 minutes of faults. `doc/design_notes.md` gives the per-clock cost of the extracted cell, which sets this time.
+## CI time
+
+The CI run took 22 minutes on this machine's 8 cores and 115 minutes of CPU, against 106 minutes and 582 minutes of CPU before the merged extraction. The setup (packages, gm/ID tables, sizes, layout, merged netlist, model and `make test`) took 2.0 minutes, and integrator1's sign-off 0.6 minutes beside natdsm's. natdsm's rows took 15.4 minutes and its planted faults 4.6 minutes after them. The critical path is natdsm's: the four sine records at tt, 15.3 minutes each on one thread, then the faults, of which ib2_open_pass's three testmode runs are the longest.
 
 ## Test mode
 
@@ -138,7 +184,7 @@ You need the following on the machine:
 
 `.ci/run` installs all of these that a fresh machine lacks, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
-To run the whole modulator at typical in test mode and converting a -6 dBFS 1 kHz sine, which builds integrator1's layout, its merged netlist and the model first, prints the test-mode counts, the SQNDR, HD2 and HD3, and writes `build/demo/spectrum.png` (DEMO_TIME in a fresh clone with an empty HOME):
+To run the whole modulator at typical in test mode and converting a -6 dBFS 1 kHz sine, which builds integrator1's layout, its merged netlist and the model first, prints the test-mode counts, the SQNDR, HD2 and HD3, and writes `build/demo/spectrum.png` (20 minutes and 69 CPU minutes on this machine's 8 cores, run once in a fresh clone of commit 3969839 with an empty HOME):
 
     make demo
 

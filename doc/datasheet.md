@@ -4,8 +4,8 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
 
 ## Features
 
-- 82 dB SNDR at -6 dBFS in 10 kHz on the real-number model with the .noise floor estimate, at every corner
-- 19.4 uVrms or less input-referred noise from 20 Hz to 10 kHz (.noise estimate, extracted first integrator, 125 C)
+- 81.4 dB SNDR or more at -6 dBFS in 10 kHz on the real-number model with the .noise floor estimate, at every corner
+- 19.5 uVrms or less input-referred noise from 20 Hz to 10 kHz (.noise estimate, extracted first integrator, 125 C)
 - 238 uW from supply and reference at 1.8 V and 27 C
 - 1.62 to 1.98 V supply, -40 to 125 C
 - Thermal noise set by the first integrator alone, with the second integrator impedance-scaled by four
@@ -57,19 +57,20 @@ The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (
 
 ## Electrical characteristics
 
-All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit ef1a32f, started 23 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from the extracted integrator1 with every other block as a schematic, except where the source says schematic.
+All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit 77cc8ce, started 24 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from the extracted integrator1 (exact parallel copies merged) with every other block as a schematic, except where the source says schematic.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS 976.6 Hz (25 cycles in 2^16 clocks), 10 kHz band, with the .noise floor estimate | 82.01 | 82.01 | 82.37 | dB | model |
-| SQNDR | -6 dBFS 1 kHz, 10 kHz band, noiseless devices, four records | | 86.42 | | dB | extracted, tt only |
-| model SQNDR less transistor SQNDR | the same four records | | -1.65 | | dB | model and extracted |
-| gain at 10 kHz | -6 dBFS | -0.008 | -0.004 | 0.002 | dB | extracted |
-| input-referred noise | 20 Hz to 10 kHz, 125 C, .noise estimate | 19.25 | 19.25 | 19.43 | uVrms | extracted |
-| offset, mean ± 3 sigma | untrimmed, 20 mismatch samples a corner | -8.68 | | 8.29 | mV | extracted |
-| power, supply and reference | normal mode, 1.8 V, 27 C | | 238 | | uW | extracted |
-| start-up | supply ramp to settled common modes and a toggling bitstream | 2.53 | 2.53 | 2.92 | us | extracted |
-| test-mode count, +1/4 full scale | | 159 | 159 | 160 | ones of 256 | extracted |
+| SNDR | -6 dBFS 976.6 Hz (25 cycles in 2^16 clocks), 10 kHz band, with the .noise floor estimate | 81.43 | 81.89 | 81.89 | dB | model |
+| SQNDR | -6 dBFS 1 kHz, 10 kHz band, noiseless devices, four records | | 84.73 | | dB | extracted, tt only |
+| HD2, HD3 | the same four records, mean spectrum | | -97.99, -91.54 | | dBc | extracted, tt only |
+| model SQNDR less transistor SQNDR | the same four records | | 1.54 | | dB | model and extracted |
+| gain at 10 kHz | -6 dBFS | -0.007 | -0.005 | 0.003 | dB | extracted |
+| input-referred noise | 20 Hz to 10 kHz, 125 C, .noise estimate | 19.27 | 19.27 | 19.45 | uVrms | extracted |
+| offset, mean ± 3 sigma | untrimmed, 20 mismatch samples a corner | -10.23 | | 11.42 | mV | extracted |
+| power, supply and reference | normal mode, 1.8 V, 27 C | | 237.9 | | uW | extracted |
+| start-up | supply ramp to settled common modes and a toggling bitstream | 2.54 | 2.54 | 2.92 | us | extracted |
+| test-mode count, +1/4 full scale | | 159 | 160 | 160 | ones of 256 | extracted |
 | test-mode count, -1/4 full scale | | 97 | 97 | 97 | ones of 256 | extracted |
 | model count less transistor count | either polarity | 0 | 1 | 1 | counts | model and extracted |
 | pass from the test logic | both polarities | 1 | 1 | 1 | | extracted with the logic through d_cosim |
@@ -77,12 +78,12 @@ All figures come from the CI run named in the README (`.ci/run` in a clean clone
 | test tap common mode | | 451.11 | 451.40 | 451.89 | mV | schematic |
 | input pin leakage in normal mode | pins swept 0 to 0.9 V | | 0.0024 | 0.70 | nA | schematic |
 | string current in normal mode | | | 0.011 | 2.29 | nA | schematic |
-| OTA1 phase margin | with its R, C and summer load | 57.83 | 64.59 | 72.34 | deg | extracted |
-| OTA1 CMFB phase margin | | 56.91 | 61.01 | 64.14 | deg | extracted |
-| OTA1 loop crossover | | 9.61 | 10.96 | 12.74 | MHz | extracted |
-| OTA1 DC gain | | 66.87 | 76.91 | 79.99 | dB | extracted |
-| OTA2 phase margin | | 59.42 | 66.95 | 75.56 | deg | schematic |
-| OTA2 CMFB phase margin | | 49.33 | 51.16 | 51.30 | deg | schematic |
+| OTA1 phase margin | with its R, C and summer load | 68.17 | 76.90 | 85.92 | deg | extracted |
+| OTA1 CMFB phase margin | | 66.56 | 70.16 | 72.69 | deg | extracted |
+| OTA1 loop crossover | | 9.86 | 11.64 | 14.96 | MHz | extracted |
+| OTA1 DC gain | | 66.88 | 76.92 | 80.00 | dB | extracted |
+| OTA2 phase margin | | 68.38 | 77.60 | 87.28 | deg | schematic |
+| OTA2 CMFB phase margin | | 51.84 | 53.70 | 53.91 | deg | schematic |
 | OTA2 DC gain | | 63.24 | 73.21 | 76.72 | dB | schematic |
 | comparator delay | | 0.90 | 1.10 | 1.67 | ns | schematic |
 | comparator regeneration time constant | | 50.2 | 52.3 | 60.4 | ps | schematic |
@@ -114,17 +115,17 @@ The real-number model (`model/natdsm_model.sv`) takes these parameters from bloc
 |---|---|---|---|---|
 | period_s | 390.6 | 390.6 | 390.6 | ns |
 | vref_v | 0.9 | 0.9 | 0.9 | V |
-| r_in_ohm | 199.7 | 219.2 | 182.1 | kOhm |
-| r_dac_ohm | 199.7 | 219.1 | 182 | kOhm |
-| tau_in_s | 1.285 | 1.57 | 1.048 | us |
-| tau_dac_s | 1.285 | 1.57 | 1.048 | us |
-| tau2_s | 1.221 | 1.461 | 1.016 | us |
-| gain1 | 7007 | 9993 | 2206 | V/V |
+| r_in_ohm | 200.8 | 220.4 | 183 | kOhm |
+| r_dac_ohm | 200.8 | 220.4 | 183 | kOhm |
+| tau_in_s | 1.285 | 1.57 | 1.047 | us |
+| tau_dac_s | 1.285 | 1.57 | 1.047 | us |
+| tau2_s | 1.223 | 1.463 | 1.018 | us |
+| gain1 | 7011 | 9998 | 2208 | V/V |
 | gain2 | 4574 | 6857 | 1452 | V/V |
-| crossover1_hz | 10.97 | 12.74 | 9.607 | MHz |
-| crossover2_hz | 11.91 | 13.59 | 10.67 | MHz |
-| swing1_v | 0.6692 | 0.5211 | 0.7226 | V |
-| swing2_v | 0.6765 | 0.5371 | 0.7255 | V |
+| crossover1_hz | 11.64 | 14.96 | 9.862 | MHz |
+| crossover2_hz | 12.07 | 15.37 | 10.35 | MHz |
+| swing1_v | 0.6694 | 0.5212 | 0.7223 | V |
+| swing2_v | 0.6764 | 0.5371 | 0.7254 | V |
 | summer_x1_weight | 0.4604 | 0.4604 | 0.4604 |  |
 | summer_x2_weight | 0.5396 | 0.5396 | 0.5396 |  |
 | summer_tau_s | 5.5 | 6.493 | 4.783 | ns |
@@ -137,13 +138,13 @@ The real-number model (`model/natdsm_model.sv`) takes these parameters from bloc
 | tap_pos_v | 0.2243 | 0.2244 | 0.224 | V |
 | tap_neg_v | -0.2243 | -0.2244 | -0.224 | V |
 | tap_source_ohm | 2.024 | 2.257 | 1.858 | kOhm |
-| noise_density_v_rthz | 167.8 | 145.9 | 193.1 | nV/sqrt(Hz) |
+| noise_density_v_rthz | 168 | 146.1 | 193.3 | nV/sqrt(Hz) |
 
 ## Plots
 
 ![Spectrum](spectrum.png)
 
-The spectrum is the mean of the sine bench's four transistor records at tt (-6 dBFS 1 kHz, 5,120 clocks each, Hann window), with integrator1 extracted and the other blocks schematic, from `signoff sim signoff/natdsm.toml sine --corner tt` on 23 December 2026, drawn by `design/plot_spectrum.py`. Devices are silent in transient, so it shows quantization noise and distortion only.
+The spectrum is the mean of the sine bench's four transistor records at tt (-6 dBFS 1 kHz, 5,120 clocks each, Hann window), with integrator1 extracted and the other blocks schematic, from the sine bench at tt in the CI run named under Electrical characteristics, drawn by `design/plot_spectrum.py` (`make spectrum-png`). Devices are silent in transient, so it shows quantization noise and distortion only.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
@@ -151,7 +152,7 @@ SNDR and SQNR against input amplitude are from the model with the parameters mea
 
 ![Input noise density](noise_density.png)
 
-The input-referred noise density is a .noise estimate on the extracted integrator1 loaded by the second integrator, at tt and 125 C, drawn by `design/plot_noise.py` (`make noise-plot`).
+The input-referred noise density is a .noise estimate on the extracted integrator1 (as redrawn, exact parallel copies merged) loaded by the second integrator, at tt and 125 C, from `make noise-plot` on commit 77cc8ce, drawn by `design/plot_noise.py`.
 
 ![integrator1 layout](integrator1_layout.png)
 

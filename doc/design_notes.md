@@ -126,6 +126,8 @@ loop1's complex loop gain, differential and common mode, agreed within 2.1e-8 of
 
 **Dead second integrator not caught at slow_cold.** In the first CI run on the redrawn cell, the ib2_open fault's startup run at slow_cold gave no figures: with OTA2 unbiased, the comparator's first decision after the supply reached 90% came 31.0 ns after its clock edge, and the startup bench refused the record, so signoff counted the fault as missed although x2 swung 0.077 and 0.434 of the ideal at tt and fast_hot. The startup bench now prints the latest decision and a row, startup_decision, holds it at 20 ns or less at every corner, so a late decision still fails sign-off while the faulty die's figures are read (x2 swing 0.052 at slow_cold). The other whole-modulator benches still refuse a record with a late decision, because their figures come from its bits.
 
+**Offset spread on the redrawn cell.** The CI run of commit 77cc8ce gave mean ± 3 sigma of -9.75 / +10.89, -9.13 / +10.36 and -10.23 / +11.42 mV at tt, slow_cold and fast_hot, against -8.10 / +7.66 mV at tt before the redraw, a sigma of 3.44 mV against 2.63 mV over the same 20 seeds. The redrawn cell has the same device areas: each folded Rin and Rdac segment is two half strips in series, whose mismatch adds to the same variance, and the merged MOSFETs carry `mult`. Its devices are numbered differently, so each seed draws differently, and the change of Rz and Cc alone, which moves no DC figure, left the same seeds correlated at only -0.16, because the 167-clock record's quantization adds its own spread. 60 samples at tt gave a sigma of 3.18 mV (95% interval 2.70 to 3.88 mV), which overlaps the interval of the 20 samples before (2.00 to 3.84 mV). The margin to the ±15 mV row is 3.6 mV at worst, so no device was changed.
+
 ## Model and test logic
 
 **Verilator build time.** The model advances each sub-step by one matrix exponential of the loop, and with Verilator's default loop unrolling the build took 6.5 to 7.7 minutes. `--unroll-count 1` (and `--unroll-stmts 1` for the logic bench) keeps the loops rolled, and the build takes 13 to 35 s.
