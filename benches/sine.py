@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import bench, loop, measure, model, params, wave  # noqa: E402
+from natdsm import bench, loop, measure, model, params, replay, wave  # noqa: E402
 
 ROOT = os.getcwd()
 START_CLOCK = 40
@@ -52,9 +52,9 @@ Cbit bit 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bit)
+save v(clk) v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 tran 1n {stop} 0 20n
-wrdata {out} v(clk) v(bit)
+wrdata {out} v(clk) v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 .end
 """
@@ -69,7 +69,7 @@ def deck(index, out):
 
 
 def run(index, folder, supply):
-    """Simulate one record and return its bits"""
+    """Simulate one record and return its bits, the latest decision, and every clock's bit, x1 and x2"""
     name = os.path.join(folder, f"sine{index}")
     with open(name + ".sp", "w") as handle:
         handle.write(deck(index, name + ".txt"))
@@ -77,7 +77,8 @@ def run(index, folder, supply):
         result = subprocess.run(["ngspice", "-b", name + ".sp"], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
     if result.returncode != 0:
         raise measure.MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
-    time, clock, bit = wave.read(name + ".txt", ["time", "v(clk)", "v(bit)"])
+    names = ["time", "v(clk)", "v(bit)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+    time, clock, bit, x1p, x1n, x2p, x2n = wave.read(name + ".txt", names)
     edges = measure.crossings(time, clock, supply / 2, rising=False)
     edges = edges[edges > START_CLOCK * loop.PERIOD][:CLOCKS]
     if edges.size != CLOCKS:
@@ -86,7 +87,13 @@ def run(index, folder, supply):
     # Refuse a record in which the simulator held a decision
     late = bench.refuse_late_decisions(time, clock, bit, supply, edges[0],
                                        label=f"sine: record {index} at {PHASES[index]:.0f} degrees")
-    return measure.bits_at(time, bit, edges, supply), late
+    bits = measure.bits_at(time, bit, edges, supply)
+
+    # Keep every clock for the replay, in the model's signs, and check that it holds the same bits
+    sampled = replay.sampled(time, clock, bit, x1n - x1p, x2p - x2n, supply)
+    if sampled[0].size < FIRST + CLOCKS or np.any(sampled[0][FIRST:FIRST + CLOCKS] != bits):
+        raise measure.MeasurementError(f"record {index}: the clocks read for the replay differ from the record's")
+    return bits, late, [values[:FIRST + CLOCKS] for values in sampled]
 
 
 def model_phase(phase):
@@ -98,27 +105,43 @@ def model_phase(phase):
     return phase + 360.0 * FREQUENCY * loop.PERIOD
 
 
-def model_records(parameter_file, folder):
-    """Bits of the model over the four records, with the same stimulus, clocks and window"""
+def model_records(parameter_file, folder, replays=None):
+    """Bits of the model over the four records, with the same stimulus, clocks and window, or its
+    records when it replays each record's file"""
     if not os.path.isfile(parameter_file):
         raise model.ModelError(f"no parameter file at {parameter_file}")
 
-    # Only a zero density in a copy of the parameter file turns the model's noise off, and the
-    # transistor devices are silent in transient, so both loops are noiseless
-    quiet = model.variant(parameter_file, os.path.join(folder, "params_quiet.txt"), "noise floor removed",
-                          noise_density_v_rthz=0.0)
+    quiet = model.quiet(parameter_file, folder)
     period = params.read_parameters(quiet)["period_s"]
     if not math.isclose(period, loop.PERIOD, rel_tol=1e-9):
         raise model.ModelError(f"{parameter_file} has period_s = {period:.6g}, not the deck's {loop.PERIOD:.6g} s")
 
     records = []
     for index, phase in enumerate(PHASES):
-        print(f"sine: model record {index} at {phase:.0f} degrees", flush=True)
-        record = model.run(quiet, os.path.join(folder, f"model_sine{index}.txt"), FIRST + CLOCKS, "sine", seed=SEED,
-                           source_ohm=SOURCE_OHM, amplitude_v=AMPLITUDE, frequency_hz=FREQUENCY,
-                           phase_deg=model_phase(phase))
-        records.append(record.bits[FIRST:])
+        label = "replay" if replays else "sine"
+        print(f"sine: model {label} {index} at {phase:.0f} degrees", flush=True)
+        record = model.run(quiet, os.path.join(folder, f"model_{label}{index}.txt"), FIRST + CLOCKS, "sine",
+                           seed=SEED, source_ohm=SOURCE_OHM, replay=replays[index] if replays else None,
+                           amplitude_v=AMPLITUDE, frequency_hz=FREQUENCY, phase_deg=model_phase(phase))
+        records.append(record if replays else record.bits[FIRST:])
     return records
+
+
+def replay_figures(parameter_file, folder, sampled):
+    """x1 and x2 of the model's loop filter driven by each record's bits, against the transistors', over
+    the recorded clocks of all four records"""
+    paths = [replay.write(os.path.join(folder, f"replay{index}.txt"), *values) for index, values in enumerate(sampled)]
+    replayed = model_records(parameter_file, folder, paths)
+    figures = {}
+    for position, name in ((1, "x1"), (2, "x2")):
+        modelled = np.concatenate([getattr(record, name) for record in replayed])
+        transistor = np.concatenate([values[position] for values in sampled])
+        compared = np.concatenate([np.arange(FIRST, FIRST + CLOCKS) + k * (FIRST + CLOCKS) for k in range(len(sampled))])
+        figures[f"replay_{name}_pct"] = replay.difference_pct(modelled[compared], transistor[compared])
+    for record, values in zip(replayed, sampled):
+        if np.any(record.bits != values[0]):
+            raise model.ModelError("the model did not replay the transistor bits")
+    return figures
 
 
 def main():
@@ -135,8 +158,8 @@ def main():
         futures = [pool.submit(run, index, folder, supply) for index in range(len(PHASES))]
         results = [future.result() for future in futures]
         measured.result()
-    records = [bits for bits, _ in results]
-    print(f"decision_max_ns = {max(late for _, late in results):.3f}")
+    records = [bits for bits, _, _ in results]
+    print(f"decision_max_ns = {max(late for _, late, _ in results):.3f}")
     np.savetxt(os.path.join(folder, "bits.txt"), np.array(records).T, fmt="%d")
     transistors = measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=records)
     print(f"sqndr_db = {transistors:.2f}", flush=True)
@@ -150,6 +173,13 @@ def main():
     estimate = measure.sqndr_db(None, SIGNAL_BIN, BAND_BIN, records=modelled)
     print(f"model_sqndr_db = {estimate:.2f}")
     print(f"sqndr_difference_db = {estimate - transistors:.2f}")
+    levels = [2 * np.asarray(bits, dtype=float) - 1 for bits in modelled]
+    print(f"model_hd2_dbc = {measure.harmonic_dbc(levels, SIGNAL_BIN, 2):.2f}")
+    print(f"model_hd3_dbc = {measure.harmonic_dbc(levels, SIGNAL_BIN, 3):.2f}")
+
+    # Replay the transistor bits through the model's loop filter
+    for name, value in replay_figures(os.path.join(folder, params.FILE), folder, [values for _, _, values in results]).items():
+        print(f"{name} = {value:.3f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import bench, cosim, measure, model, params, testlogic, wave  # noqa: E402
+from natdsm import bench, cosim, measure, model, params, replay, testlogic, wave  # noqa: E402
 
 ROOT = os.getcwd()
 SYNC = 2
@@ -156,6 +156,32 @@ def model_figures(parameter_file, folder, entries):
     return figures
 
 
+def replay_figures(parameter_files, folder, record, supply, entries):
+    """x1 and x2 of the model's loop filter driven by the transistor bits, against the transistors'
+
+    Each parameter file is replayed, the measured one first, and its differences over both count
+    windows are returned under its label.
+    """
+    spans = windows([entry + SYNC + WAIT for entry in entries])
+    clocks = spans[-1][-1] + 1
+    bits, x1, x2 = replay.sampled(record["time"], record["v(clk)"], record["v(bit)"],
+                                  record["v(xdut.x1n)"] - record["v(xdut.x1p)"],
+                                  record["v(xdut.x2p)"] - record["v(xdut.x2n)"], supply)
+    if bits.size < clocks:
+        raise measure.MeasurementError(f"the record holds {bits.size} of the {clocks} clocks to replay")
+    path = replay.write(os.path.join(folder, "replay.txt"), bits[:clocks], x1[:clocks], x2[:clocks])
+    compared = np.concatenate(spans)
+    figures = {}
+    for label, parameter_file in parameter_files.items():
+        modelled = model.run(parameter_file, os.path.join(folder, f"model_replay{label}.txt"), clocks, "test",
+                             seed=SEED, replay=path, test_en_clock=entries[0] + 1, test_neg_clock=entries[1] + 1)
+        if np.any(modelled.bits != bits[:clocks]):
+            raise model.ModelError("the model did not replay the transistor bits")
+        for name, values, reference in (("x1", modelled.x1, x1), ("x2", modelled.x2, x2)):
+            figures[f"replay{label}_{name}_pct"] = replay.difference_pct(values[compared], reference[compared])
+    return figures
+
+
 def report(figures):
     """Print figures as name = value"""
     for name, value in figures.items():
@@ -175,8 +201,9 @@ def main():
     figures, entries = transistor_figures(record, supply)
     report(figures)
 
-    # Run the model through the same windows
-    modelled = model_figures(os.path.join(folder, params.FILE), folder, entries)
+    # Run the quiet model through the same windows, since the transistors make no noise in transient
+    quiet = model.quiet(os.path.join(folder, params.FILE), folder)
+    modelled = model_figures(quiet, folder, entries)
     for mode in ("pos", "neg"):
         modelled[f"model_error_{mode}"] = abs(modelled[f"model_count_{mode}"] - figures[f"count_{mode}"])
 
@@ -186,6 +213,13 @@ def main():
         modelled[f"{name}_rms_error_pct"] = 100 * abs(
             sum(modelled[f"model_{name}_rms_{mode}_mv"] for mode in ("pos", "neg")) / transistor - 1)
     report(modelled)
+
+    # Replay the transistor bits through the model's loop filter, and through a copy with tau 5% long,
+    # which the replay rows must tell apart
+    values = params.read_parameters(quiet)
+    long_tau = model.variant(quiet, os.path.join(folder, "params_tau_long.txt"), "tau_in_s and tau_dac_s 5% long",
+                             tau_in_s=1.05 * values["tau_in_s"], tau_dac_s=1.05 * values["tau_dac_s"])
+    report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, record, supply, entries))
 
 
 if __name__ == "__main__":

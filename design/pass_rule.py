@@ -40,8 +40,9 @@ def variant(values, factor, delay, offset_mv, tau2_scale):
         changed[name] = values[name] * scale
     changed["tau2_s"] *= tau2_scale
     if delay is not None:
-        fixed = values["cmp_delay0_s"] + values["summer_tau_s"]
-        changed["dac_delay_s"] = max(values["dac_delay_s"], delay * values["period_s"] - fixed)
+        for edge in ("rise", "fall"):
+            fixed = values[f"cmp_delay0_{edge}_s"] + values["summer_tau_s"]
+            changed[f"dac_delay_{edge}_s"] = max(values[f"dac_delay_{edge}_s"], delay * values["period_s"] - fixed)
     changed["tap_pos_v"] = values["tap_pos_v"] + offset_mv * 1e-3
     changed["tap_neg_v"] = values["tap_neg_v"] + offset_mv * 1e-3
     return changed

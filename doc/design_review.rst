@@ -230,8 +230,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F7
      - The testmode comparison sets a noisy model against noiseless transistors.
      - Serious
-     - Open. The quiet copy of the parameter file, as in the sine bench.
-     - None yet. ``testmode_quiet_model`` in ``signoff/pending``.
+     - The testmode bench runs the quiet copy of the parameter file, as the sine bench does, and the x1 and x2 rms rows are tightened from 8 and 25% to 6 and 20%.
+     - ``model_x1_rms`` and ``model_x2_rms`` of the ``testmode`` bench at every corner in the CI run named in the README.
    * - F8
      - C1 sat far from the input pair, with 194 to 242 um of metal4 virtual-ground wire over the first-stage loads, on 50,554 um2.
      - Moderate
@@ -245,13 +245,13 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F10
      - The model agreement rows pass realistic parameter errors, such as a 7% short tau or a DAC level 6% high.
      - Moderate
-     - Open. Replay the transistor bitstream through the model's loop filter and compare x1 and x2 sample by sample.
-     - None yet. ``model_replay`` in ``signoff/pending``.
+     - The model replays a file of the transistors' bit, x1 and x2 in place of its comparator, with its state set onto the transistors' every 16 clocks. The first replay showed the model's integrators lagging too little, so each pole now sits at the integrator's measured lag. A 5% long tau is replayed beside the measured parameters in every run.
+     - ``replay_x1``, ``replay_x2``, ``replay_x1_tau_long`` and ``replay_x2_tau_long`` (``testmode`` bench, every corner) and ``sine_replay_x1`` and ``sine_replay_x2`` (``sine`` bench, tt) in the CI run named in the README; ``tests/test_replay.py``; the other parameter errors are in ``doc/design_notes.md``.
    * - F11
      - The model averages the comparator's and the DAC's rising and falling delays, so it cannot make distortion.
      - Moderate
-     - Open. Separate delays in the model. The sine bench now prints the transistors' HD2 and HD3.
-     - ``sine`` at tt prints ``hd2_dbc`` and ``hd3_dbc``; the model's are not printed yet. ``model_distortion`` in ``signoff/pending``.
+     - The model takes the comparator's t0 and the DAC's delay for each edge of the bit. At tt the two edges reach the DAC within 1 ps of each other, and the four short records cannot show harmonics below their quantization noise in one bin.
+     - ``sine`` at tt prints ``hd2_dbc``, ``hd3_dbc``, ``model_hd2_dbc`` and ``model_hd3_dbc`` in the CI run named in the README; ``tests/test_params.py`` (delays of each edge).
    * - F12
      - The logic bench never drives the edges of the judged span, so three known mutants pass.
      - Moderate

@@ -47,6 +47,11 @@ module natdsm_model (
     input  logic test_en,
     input  logic test_neg,
     input  real  vin,
+    input  logic replay,
+    input  logic replay_bit,
+    input  logic sync,
+    input  real  sync_x1,
+    input  real  sync_x2,
     output logic bit_out,
     output real  x1,
     output real  x2
@@ -66,10 +71,10 @@ module natdsm_model (
 
     // Parameter file
     real period, vref, r_in, r_dac, tau_in, tau_dac, tau2, gain1, gain2;
-    real crossover1, crossover2, swing1, swing2;
+    real lag1, lag2, swing1, swing2;
     real weight1, weight2, summer_tau;
-    real offset, delay0, tau_regen;
-    real ron_high, ron_low, dac_delay;
+    real offset, delay0_rise, delay0_fall, tau_regen;
+    real ron_high, ron_low, dac_delay_rise, dac_delay_fall;
     real tap_pos, tap_neg, tap_source, noise_density;
 
     // Stimulus
@@ -322,19 +327,21 @@ module natdsm_model (
         tau2 = positive("tau2_s");
         gain1 = positive("gain1");
         gain2 = positive("gain2");
-        crossover1 = positive("crossover1_hz");
-        crossover2 = positive("crossover2_hz");
+        lag1 = positive("lag1_s");
+        lag2 = positive("lag2_s");
         swing1 = positive("swing1_v");
         swing2 = positive("swing2_v");
         weight1 = take("summer_x1_weight");
         weight2 = take("summer_x2_weight");
         summer_tau = positive("summer_tau_s");
         offset = take("cmp_offset_v");
-        delay0 = at_least_zero("cmp_delay0_s");
+        delay0_rise = at_least_zero("cmp_delay0_rise_s");
+        delay0_fall = at_least_zero("cmp_delay0_fall_s");
         tau_regen = at_least_zero("cmp_tau_regen_s");
         ron_high = at_least_zero("dac_ron_high_ohm");
         ron_low = at_least_zero("dac_ron_low_ohm");
-        dac_delay = at_least_zero("dac_delay_s");
+        dac_delay_rise = at_least_zero("dac_delay_rise_s");
+        dac_delay_fall = at_least_zero("dac_delay_fall_s");
         tap_pos = take("tap_pos_v");
         tap_neg = take("tap_neg_v");
         tap_source = at_least_zero("tap_source_ohm");
@@ -353,7 +360,9 @@ module natdsm_model (
         // The comparator decides while the clock is high, so the DAC must switch within the period
         step = period / SUBSTEPS;
         latest = period / 2.0;
-        if (dac_delay >= latest) $fatal(1, "natdsm_model: dac_delay_s = %g is not below half a period", dac_delay);
+        if (dac_delay_rise >= latest || dac_delay_fall >= latest)
+            $fatal(1, "natdsm_model: dac_delay_rise_s = %g and dac_delay_fall_s = %g must be below half a period",
+                   dac_delay_rise, dac_delay_fall);
 
         // Either bit puts one DAC side high and the other low, so both levels have this size
         dac_level = vref / 2.0 * (r_dac / (r_dac + ron_high) + r_dac / (r_dac + ron_low));
@@ -364,8 +373,10 @@ module natdsm_model (
 
         // The bleed resistors equal R2, so integrator 2's virtual ground sees twice R2's conductance
         leak2 = 2.0 / (gain2 * tau2);
-        pole1 = 1.0 / (2.0 * PI * crossover1);
-        pole2 = 1.0 / (2.0 * PI * crossover2);
+        // One pole for each integrator's whole lag behind its ideal integral: the OTA loop and the
+        // resistors' own distributed capacitance, which the loop crossover alone leaves out
+        pole1 = lag1;
+        pole2 = lag2;
 
         // Noise held over a sub-step of length h has a one-sided density of 2 sigma^2 h, so this sigma
         // gives the input-referred density of the .noise estimate
@@ -389,27 +400,42 @@ module natdsm_model (
 
     always @(posedge clk or negedge clk) begin
         if (clk) begin
-            real overdrive, decision_time;
+            real overdrive, decision_time, shift1, shift2;
             bit decision;
-            overdrive = state[SUM] + offset;
-            decision = overdrive > 0.0;
 
-            // Decision delay law. Clamp it at half a period, when the clock falls and the StrongARM
-            // resets. Only a sum far below a microvolt comes that late, and the clamp keeps the
-            // logarithm finite at exactly zero.
+            // Show the state as predicted, then move it onto the synced values, each integrator
+            // with its pole and the summer by the same amounts
+            x1 <= state[X1];
+            x2 <= state[X2];
+            if (sync) begin
+                shift1 = sync_x1 - state[X1];
+                shift2 = sync_x2 - state[X2];
+                state[V1] += shift1;
+                state[X1] += shift1;
+                state[V2] += shift2;
+                state[X2] += shift2;
+                state[SUM] += weight1 * shift1 + weight2 * shift2;
+            end
+            overdrive = state[SUM] + offset;
+
+            // A replayed bit replaces the decision, and keeps the delay of the sum's own overdrive
+            decision = replay ? replay_bit : overdrive > 0.0;
+
+            // Decision delay law, with its own t0 for each edge of the bit. Clamp it at half a
+            // period, when the clock falls and the StrongARM resets. Only a sum far below a microvolt
+            // comes that late, and the clamp keeps the logarithm finite at exactly zero.
             if (overdrive == 0.0) decision_time = latest;
-            else decision_time = delay0 + tau_regen * $ln(vref / (overdrive < 0.0 ? -overdrive : overdrive));
+            else decision_time = (decision ? delay0_rise : delay0_fall)
+                                 + tau_regen * $ln(vref / (overdrive < 0.0 ? -overdrive : overdrive));
             if (decision_time > latest) decision_time = latest;
             if (decision_time < 0.0) decision_time = 0.0;
 
-            // NRZ DAC switches one driver delay after the decision
+            // NRZ DAC switches one driver delay after the decision, rising and falling apart
             level_before = level_after;
             level_after = decision ? dac_level : -dac_level;
-            switch_time = decision_time + dac_delay;
+            switch_time = decision_time + (decision ? dac_delay_rise : dac_delay_fall);
 
             bit_out <= decision;
-            x1 <= state[X1];
-            x2 <= state[X2];
             run_substeps(0, SUBSTEPS / 2);
         end else
             run_substeps(SUBSTEPS / 2, SUBSTEPS);

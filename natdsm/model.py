@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, params, wave
+from .replay import SYNC_EVERY
 from .measure import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -64,11 +65,12 @@ def read(path, clocks):
     return Record(bits.astype(int), x1, x2)
 
 
-def run(parameters, out, clocks, mode, seed=SEED, source_ohm=SOURCE_OHM, **settings):
+def run(parameters, out, clocks, mode, seed=SEED, source_ohm=SOURCE_OHM, replay=None, **settings):
     """Run the model in mode sine, dc or test and return its record
 
     settings are the mode's own: amplitude_v, frequency_hz and phase_deg (at clock 0), level_v, or
-    test_en_clock and test_neg_clock.
+    test_en_clock and test_neg_clock. replay names a file of each clock's bit, x1 and x2, which
+    replaces the comparator and sets the state every replay.SYNC_EVERY clocks.
     """
     if not os.access(EXECUTABLE, os.X_OK):
         raise ModelError(f"no model executable at {EXECUTABLE}; run make model")
@@ -77,6 +79,10 @@ def run(parameters, out, clocks, mode, seed=SEED, source_ohm=SOURCE_OHM, **setti
     command = [EXECUTABLE, f"+params={parameters}", f"+seed={seed}", f"+source_ohm={source_ohm:.12g}",
                f"+mode={mode}", f"+clocks={clocks}", f"+out={out}"]
     command += [f"+{name}={value:.12g}" for name, value in settings.items()]
+    if replay is not None:
+        if not os.path.isfile(replay):
+            raise ModelError(f"no replay file at {replay}")
+        command += [f"+replay={replay}", f"+sync_every={SYNC_EVERY}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"model run failed with code {result.returncode}: "
@@ -106,6 +112,15 @@ def sndr_db(bits, cycles=CYCLES, record=RECORD):
     if array.ndim != 1 or array.size < record:
         raise MeasurementError(f"{array.size} bits are fewer than a record of {record}")
     return measure.sqndr_db(array[-record:], cycles, measure.band_bin(record))
+
+
+def quiet(source, folder):
+    """Copy of a parameter file with the noise floor removed
+
+    Only a zero density turns the model's noise off, and the transistor devices are silent in
+    transient, so a quiet copy is what a comparison with transistors runs.
+    """
+    return variant(source, os.path.join(folder, "params_quiet.txt"), "noise floor removed", noise_density_v_rthz=0.0)
 
 
 def variant(source, target, comment, **changes):

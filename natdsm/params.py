@@ -19,10 +19,10 @@ FILE = "params.txt"
 NAMES = [
     "period_s", "vref_v",
     "r_in_ohm", "r_dac_ohm", "tau_in_s", "tau_dac_s", "tau2_s",
-    "gain1", "gain2", "crossover1_hz", "crossover2_hz", "swing1_v", "swing2_v",
+    "gain1", "gain2", "lag1_s", "lag2_s", "swing1_v", "swing2_v",
     "summer_x1_weight", "summer_x2_weight", "summer_tau_s",
-    "cmp_offset_v", "cmp_delay0_s", "cmp_tau_regen_s",
-    "dac_ron_high_ohm", "dac_ron_low_ohm", "dac_delay_s",
+    "cmp_offset_v", "cmp_delay0_rise_s", "cmp_delay0_fall_s", "cmp_tau_regen_s",
+    "dac_ron_high_ohm", "dac_ron_low_ohm", "dac_delay_rise_s", "dac_delay_fall_s",
     "tap_pos_v", "tap_neg_v", "tap_source_ohm",
     "noise_density_v_rthz",
 ]
@@ -30,6 +30,7 @@ NAMES = [
 # Frequencies of the AC readings
 RESISTANCE_HZ = 1e3
 TAU_HZ = 100e3
+LAG_HZ = 1e6
 SUMMER_HZ = 1e6
 BAND_HZ = (20.0, 10e3)
 
@@ -416,6 +417,15 @@ def integration_time(frequency, drive, output, target):
     return tau
 
 
+def integration_lag(frequency, drive, output, target):
+    """Delay of an inverting integrator's output behind -drive/(s·tau), from its excess phase at target"""
+    response = at_frequency(frequency, output, target) / at_frequency(frequency, drive, target)
+    lag = (math.pi / 2 - float(np.angle(response))) / (2 * np.pi * target)
+    if not 0 < lag < 0.25 / target:
+        raise MeasurementError(f"the integrator's lag at {target:g} Hz reads {lag:.3g} s")
+    return lag
+
+
 def port_resistance(frequency, voltage, current, target):
     """Resistance per side from a differential voltage and the difference of the two port currents"""
     resistance = float(np.real(at_frequency(frequency, voltage, target) / at_frequency(frequency, current, target)))
@@ -462,8 +472,7 @@ def fit_delay_law(levels, bits, delays, vref):
 
     levels are the differential inputs of the decisions, bits their outcomes and delays the clock
     to bit times, nan where the bit did not toggle. Every decision bounds the offset, because
-    bit = 1 needs v + offset > 0. Rising and falling bits get their own t0, and their mean is
-    returned as delay0.
+    bit = 1 needs v + offset > 0. Rising and falling bits get their own t0.
     """
     levels = np.asarray(levels, dtype=float)
     bits = np.asarray(bits, dtype=int)
@@ -500,13 +509,14 @@ def fit_delay_law(levels, bits, delays, vref):
     (rise, fall, tau), cost = solve(offset)
     if not tau > 0:
         raise MeasurementError(f"the fitted regeneration time constant {tau:.3g} s is not positive")
-    return {"offset": offset, "delay0": (rise + fall) / 2, "delay0_rise": float(rise),
+    return {"offset": offset, "delay0_rise": float(rise),
             "delay0_fall": float(fall), "tau_regen": float(tau), "rms": math.sqrt(cost / times.size),
             "bounds": (lower, upper)}
 
 
 def dac_figures(time, bit, dacp, dacn, currentp, currentn, edges, supply, vref, period=loop.PERIOD):
-    """Switch on-resistances, settled half a period after each clock edge, and the mean bit-to-output delay"""
+    """Switch on-resistances, settled half a period after each clock edge, and the mean bit-to-output
+    delays of a rising and of a falling bit"""
     settled = np.asarray(edges) + period / 2 - 5e-9
     bits = bits_at(time, bit, settled, supply)
     samples = {name: np.interp(settled, time, values) for name, values in
@@ -523,7 +533,7 @@ def dac_figures(time, bit, dacp, dacn, currentp, currentn, edges, supply, vref, 
         raise MeasurementError("the DAC outputs never settle on both levels")
 
     # Each bit edge moves dacp the other way and dacn the same way, through VREF/2
-    delays = []
+    delays = {True: [], False: []}
     for rising in (True, False):
         for edge in crossings(time, bit, supply / 2, rising):
             for output, output_rising in ((dacp, not rising), (dacn, rising)):
@@ -531,10 +541,10 @@ def dac_figures(time, bit, dacp, dacn, currentp, currentn, edges, supply, vref, 
                 near = moves[(moves > edge - 5e-9) & (moves < edge + 20e-9)]
                 if near.size != 1:
                     raise MeasurementError(f"no single DAC output edge near the bit edge at {edge * 1e6:.4f} us")
-                delays.append(near[0] - edge)
-    if not delays:
-        raise MeasurementError("the bit never toggles, so the DAC delay is not measured")
-    return float(np.mean(high)), float(np.mean(low)), float(np.mean(delays))
+                delays[rising].append(near[0] - edge)
+    if not delays[True] or not delays[False]:
+        raise MeasurementError("the bit does not both rise and fall, so the DAC delays are not measured")
+    return float(np.mean(high)), float(np.mean(low)), float(np.mean(delays[True])), float(np.mean(delays[False]))
 
 
 def tap_source(frequency, differential, target):
@@ -620,7 +630,7 @@ def loop_parameters(folder, name, output):
     margin, crossover = phase_margin(frequency.real, ratio)
     print(f"params: {name} gain {values['gain']:.0f}, crossover {crossover / 1e6:.2f} MHz, "
           f"margin {margin:.1f} deg, swing +{values['swing_pos_v']:.3f}/-{values['swing_neg_v']:.3f} V", flush=True)
-    return values["gain"], crossover, min(values["swing_pos_v"], values["swing_neg_v"])
+    return values["gain"], min(values["swing_pos_v"], values["swing_neg_v"])
 
 
 def integrator_parameters(folder, output):
@@ -636,10 +646,12 @@ def integrator_parameters(folder, output):
     values["r_in_ohm"] = port_resistance(frequency, vin - vg, current, RESISTANCE_HZ)
     values["tau_in_s"] = integration_time(frequency, vin, x1, TAU_HZ)
     values["tau2_s"] = integration_time(frequency, x1, x2, TAU_HZ)
+    values["lag2_s"] = integration_lag(frequency, x1, x2, LAG_HZ)
     frequency, vdac, vg, x1, current = wave.read(os.path.join(folder, "integrators_dac.txt"),
                                                  ["frequency", "vdac", "vg", "x1", "current"])
     values["r_dac_ohm"] = port_resistance(frequency, vdac - vg, current, RESISTANCE_HZ)
     values["tau_dac_s"] = integration_time(frequency, vdac, x1, TAU_HZ)
+    values["lag1_s"] = integration_lag(frequency, vdac, x1, LAG_HZ)
 
     # Summer weights, and one pole for both paths
     poles = []
@@ -670,28 +682,29 @@ def comparator_parameters(folder, output, supply, vref):
           f"{law['bounds'][1] * 1e6:.0f} uV, t0 {law['delay0_rise'] * 1e9:.3f} ns rising and "
           f"{law['delay0_fall'] * 1e9:.3f} ns falling, tau {law['tau_regen'] * 1e12:.1f} ps, "
           f"fit rms {law['rms'] * 1e12:.1f} ps", flush=True)
-    values = {"cmp_offset_v": law["offset"], "cmp_delay0_s": law["delay0"], "cmp_tau_regen_s": law["tau_regen"]}
+    values = {"cmp_offset_v": law["offset"], "cmp_delay0_rise_s": law["delay0_rise"],
+              "cmp_delay0_fall_s": law["delay0_fall"], "cmp_tau_regen_s": law["tau_regen"]}
 
     edges = crossings(t, clock, supply / 2, rising=True)
     edges = edges[edges > FIRST_EDGE - 20e-9][:len(LEVELS_MV)]
-    high, low, delay = dac_figures(t, bit, dacp, dacn, currentp, currentn, edges, supply, vref)
-    values.update(dac_ron_high_ohm=high, dac_ron_low_ohm=low, dac_delay_s=delay)
+    high, low, rise, fall = dac_figures(t, bit, dacp, dacn, currentp, currentn, edges, supply, vref)
+    values.update(dac_ron_high_ohm=high, dac_ron_low_ohm=low, dac_delay_rise_s=rise, dac_delay_fall_s=fall)
     return values, law
 
 
-def integrator1_view(netlist):
-    """How the netlist holds integrator1, from the comment above its subcircuit"""
+def view(netlist, cell):
+    """How the netlist holds a cell, from the comment above its subcircuit"""
     with open(netlist) as handle:
         lines = handle.read().splitlines()
     for index, line in enumerate(lines):
-        if line.lower().startswith(".subckt integrator1 "):
+        if line.lower().startswith(f".subckt {cell} "):
             # Read every comment line above it, because signoff titles the project's own extraction twice
             above = index
             while above > 0 and lines[above - 1].startswith("*"):
                 above -= 1
             comment = " ".join(lines[above:index]).lower()
             return "extracted layout" if "extracted" in comment else "schematic"
-    raise MeasurementError(f"{netlist} holds no integrator1")
+    raise MeasurementError(f"{netlist} holds no {cell}")
 
 
 def measure(folder, workers=4):
@@ -705,8 +718,8 @@ def measure(folder, workers=4):
         temperature = os.environ["SIGNOFF_TEMP"]
     except KeyError as error:
         raise MeasurementError(f"{error.args[0]} is not set") from error
-    view = integrator1_view(netlist)
-    print(f"params: corner {corner}, integrator1 from its {view}", flush=True)
+    views = ", ".join(f"{cell} from its {view(netlist, cell)}" for cell in ("integrator1", "integrator2"))
+    print(f"params: corner {corner}, {views}", flush=True)
 
     # Run the decks in parallel, one ngspice thread each
     texts = decks(header, netlist)
@@ -715,18 +728,17 @@ def measure(folder, workers=4):
         outputs = {name: future.result() for name, future in futures.items()}
 
     values = {"period_s": loop.PERIOD, "vref_v": vref}
-    values["gain1"], values["crossover1_hz"], values["swing1_v"] = loop_parameters(folder, "loop1", outputs["loop1"])
-    values["gain2"], values["crossover2_hz"], values["swing2_v"] = loop_parameters(folder, "loop2", outputs["loop2"])
+    values["gain1"], values["swing1_v"] = loop_parameters(folder, "loop1", outputs["loop1"])
+    values["gain2"], values["swing2_v"] = loop_parameters(folder, "loop2", outputs["loop2"])
     values.update(integrator_parameters(folder, outputs["integrators"]))
     comparator, law = comparator_parameters(folder, outputs["comparator"], supply, vref)
     values.update(comparator)
 
     comments = [
-        f"natdsm model parameters at {corner} ({supply:g} V, {temperature} C), integrator1 from its {view}",
+        f"natdsm model parameters at {corner} ({supply:g} V, {temperature} C), {views}",
         "x1 = v(x1n) - v(x1p) and x2 = v(x2p) - v(x2n) at the top level, because both integrators invert,",
         "so that x1 integrates vin - vdac and sum = summer_x1_weight*x1 + summer_x2_weight*x2 = v(sump) - v(sumn)",
         "the noise density is a .noise estimate",
-        f"comparator t0 rising {law['delay0_rise']:.4g} s, falling {law['delay0_fall']:.4g} s",
     ]
     text = format_parameters(values, comments)
     with open(os.path.join(folder, FILE), "w") as handle:

@@ -76,7 +76,6 @@ def test_delay_law_known_answer(offset):
     assert law["tau_regen"] == pytest.approx(52e-12, rel=1e-3)
     assert law["delay0_rise"] == pytest.approx(0.77e-9, abs=1e-13)
     assert law["delay0_fall"] == pytest.approx(0.75e-9, abs=1e-13)
-    assert law["delay0"] == pytest.approx(0.76e-9, abs=1e-13)
     assert law["rms"] < 1e-13
 
 
@@ -125,7 +124,8 @@ def test_delay_law_rejects_a_delay_that_falls_with_overdrive():
 
 # Comparator and DAC waveforms
 
-def comparator_record(bits, delays_ns, dac_delay_ns=0.2, ron_high=700.0, ron_low=600.0, rdac=200e3, step=0.02e-9):
+def comparator_record(bits, delays_ns, dac_delay_ns=0.2, ron_high=700.0, ron_low=600.0, rdac=200e3, step=0.02e-9,
+                      dac_fall_ns=None):
     """Clock, bit and DAC outputs of a comparator whose bit toggles after the given delays"""
     period = loop.PERIOD
     count = len(bits)
@@ -146,8 +146,12 @@ def comparator_record(bits, delays_ns, dac_delay_ns=0.2, ron_high=700.0, ron_low
     values.append(levels[-1] * SUPPLY)
     bit = np.interp(time, points, values)
 
-    # The DAC follows dac_delay_ns later: dacp low while the bit is high
-    shifted = np.interp(time - dac_delay_ns * 1e-9, time, bit) / SUPPLY
+    # The DAC follows dac_delay_ns after a rising bit and dac_fall_ns after a falling one: dacp low
+    # while the bit is high
+    fall_ns = dac_delay_ns if dac_fall_ns is None else dac_fall_ns
+    after_rise = np.interp(time - dac_delay_ns * 1e-9, time, bit) / SUPPLY
+    after_fall = np.interp(time - fall_ns * 1e-9, time, bit) / SUPPLY
+    shifted = np.minimum(after_rise, after_fall) if fall_ns < dac_delay_ns else np.maximum(after_rise, after_fall)
     low = VREF / 2 * ron_low / (ron_low + rdac)
     high = VREF - VREF / 2 * ron_high / (ron_high + rdac)
     dacp = high + (low - high) * shifted
@@ -173,13 +177,21 @@ def test_decisions_need_every_edge():
         params.decisions(time, clock, bit, SUPPLY, 4)
 
 
-def test_dac_known_resistances_and_delay():
+@pytest.mark.parametrize("rise_ns, fall_ns", [(0.3, 0.3), (0.3, 0.5), (0.5, 0.2)])
+def test_dac_known_resistances_and_delays(rise_ns, fall_ns):
     time, clock, bit, dacp, dacn, currentp, currentn, edges = comparator_record(
-        [1, 0, 1, 1, 0], [1.0, 1.0, 1.0, 9.9, 1.0], dac_delay_ns=0.3)
-    high, low, delay = params.dac_figures(time, bit, dacp, dacn, currentp, currentn, edges, SUPPLY, VREF)
+        [1, 0, 1, 1, 0], [1.0, 1.0, 1.0, 9.9, 1.0], dac_delay_ns=rise_ns, dac_fall_ns=fall_ns)
+    high, low, rise, fall = params.dac_figures(time, bit, dacp, dacn, currentp, currentn, edges, SUPPLY, VREF)
     assert high == pytest.approx(700.0, rel=1e-3)
     assert low == pytest.approx(600.0, rel=1e-3)
-    assert delay == pytest.approx(0.3e-9, abs=0.02e-9)
+    assert rise == pytest.approx(rise_ns * 1e-9, abs=0.02e-9)
+    assert fall == pytest.approx(fall_ns * 1e-9, abs=0.02e-9)
+
+
+def test_dac_needs_both_edges():
+    time, clock, bit, dacp, dacn, currentp, currentn, edges = comparator_record([1, 1, 1], [1.0, 9.9, 9.9])
+    with pytest.raises(MeasurementError, match="both rise and fall"):
+        params.dac_figures(time, bit, dacp, dacn, currentp, currentn, edges, SUPPLY, VREF)
 
 
 def test_dac_swapped_outputs_fail():
@@ -215,6 +227,19 @@ def test_integration_time_rejects_a_non_inverting_path():
 def test_integration_time_needs_its_frequency():
     with pytest.raises(MeasurementError, match="no point"):
         params.integration_time(FREQUENCY[:2], np.ones(2), -1 / (S[:2] * 1e-6), 1e5)
+
+
+@pytest.mark.parametrize("delay", [5e-9, 19e-9])
+def test_integration_lag_known_answer(delay):
+    # A pure delay behind an inverting integrator reads as itself
+    output = -np.exp(-S * delay) / (S * 1.2e-6)
+    assert params.integration_lag(FREQUENCY, np.ones(4), output, 1e6) == pytest.approx(delay, rel=1e-9)
+
+
+def test_integration_lag_rejects_a_lead():
+    output = -np.exp(S * 5e-9) / (S * 1.2e-6)
+    with pytest.raises(MeasurementError, match="lag"):
+        params.integration_lag(FREQUENCY, np.ones(4), output, 1e6)
 
 
 def test_port_resistance_known_answer():
@@ -303,14 +328,15 @@ def test_decks_reach_integrator1_only_through_ports_and_labelled_nets():
         assert "set num_threads=1" in text
 
 
-def test_integrator1_view(tmp_path):
+@pytest.mark.parametrize("cell", ["integrator1", "integrator2"])
+def test_cell_view(tmp_path, cell):
     path = tmp_path / "cells.spice"
-    path.write_text("* The cells\n* integrator1, extracted by Magic\n.subckt integrator1 inp inn\n.ends\n")
-    assert params.integrator1_view(path) == "extracted layout"
-    path.write_text("* The cells\n* integrator1, extracted by the project\n* integrator1\n.subckt integrator1 inp inn\n.ends\n")
-    assert params.integrator1_view(path) == "extracted layout"
-    path.write_text("* The cells\n* integrator1\n.subckt integrator1 inp inn\n.ends\n")
-    assert params.integrator1_view(path) == "schematic"
+    path.write_text(f"* The cells\n* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n")
+    assert params.view(path, cell) == "extracted layout"
+    path.write_text(f"* The cells\n* {cell}, extracted by the project\n* {cell}\n.subckt {cell} a b\n.ends\n")
+    assert params.view(path, cell) == "extracted layout"
+    path.write_text(f"* The cells\n* {cell}\n.subckt {cell} a b\n.ends\n")
+    assert params.view(path, cell) == "schematic"
     path.write_text("* The cells\n.subckt summer a b\n.ends\n")
-    with pytest.raises(MeasurementError, match="no integrator1"):
-        params.integrator1_view(path)
+    with pytest.raises(MeasurementError, match=f"no {cell}"):
+        params.view(path, cell)

@@ -147,3 +147,23 @@ The cause is in the loop, not in the statistic. At a DC input of ±1/4 a second-
 **The first integrator's time constant sits above the swept range at slow_cold.** The parameter script measures tau_in by AC through the ports of the extracted integrator1, and the CI run gave 1.285 us at tt, 1.570 us at slow_cold and 1.048 us at fast_hot. That is 7% above the 1.2 us design value at tt (C1 reads 6.43 pF with the MIM units' perimeter and the extracted wiring), and 1.31 times it at slow_cold, beyond the x1.24 that the loop sweep covered. The model at slow_cold, with these parameters, still gives 82.4 dB SNDR, and x1 stays inside its swing, so C1 was left as it is. A smaller C1 unit would bring tt back to 1.2 us if a later loop change needs the margin.
 
 **CI time of 104 and 106 minutes with the extracted integrator1.** The sine records grew from about 10 to about 80 minutes each when integrator1's extracted netlist replaced its schematic. A 62-clock copy of the CI run's first sine deck at tt, run alone with ngspice's `rusage`, took 34.9 s with the extracted cell and 12.8 s with the schematic, for the same 6,967 and 7,111 time points and about 3.5 iterations each. The matrix load took 25.0 s against 9.0 s: the extraction gives each finger and dummy its own device, 135 MOSFET instances in integrator1 against 23 in the schematic, whose nf fingers ngspice evaluates once. A 202-clock copy took 131 s with the default solver and 116 s with `option klu` (12% less), but the KLU record's bits part from the default's within a few clocks, as any change of rounding does in this loop, so the solver was left as it is. The CI run's 582 minutes of CPU need 73 minutes on 8 cores even with perfect packing, so the 30 minutes aimed at cannot be reached without shortening the locked sine and offset records, which would change their measurements. The time stays on the pending list.
+
+**The model's integrators lagged less than the transistors'.** The first replay of the transistor bits through the model's loop filter (testmode windows, state set onto the transistors' every clock) differed from the transistors by 4.2% of x1's rms at tt, 6.1% at slow_cold and 2.1% at fast_hot. The error sat entirely on the clocks where the bit changed, at ±7.9 mV on x1 at tt, and was under 0.1 mV elsewhere. The model placed each integrator's one pole at its OTA loop's crossover (13.7 ns at tt, 10.6 ns at slow_cold, 16.1 ns at fast_hot), but the excess phase of x1 behind -vdac/(s·tau) at 1 MHz reads 19.2 to 19.8 ns at all three corners, and x2 behind x1 17.0 to 17.2 ns, because the loop's second poles and the resistors' own distributed capacitance add delay that the crossover leaves out. The parameter script now measures these lags (lag1_s and lag2_s, from the integrators deck at 1 MHz) and the model places its poles there. The same replay then differed by 0.07 to 0.27% on x1 and 0.85 to 1.54% on x2 (testmode bench at all three corners, dev run on the schematic integrator2).
+
+**The open replay drifts.** Replayed from power-up with no state set, the model's x1 ran 340 mV from the transistors' by the first window and x2 clipped, because a DC difference of about 1.75 mV at the input, which the closed loop removes and the model does not have, ramps x1 by 0.57 mV a clock. The replay therefore sets the model's state onto the transistors' x1 and x2 every 16 clocks (each integrator's pole state moved with it), which keeps the drift under 0.1% of x1 and leaves 16 clocks in which a wrong tau accumulates.
+
+**What the replay can and cannot see.** These parameter errors, one at a time against the quiet model measured at each corner, were replayed through the testmode windows of the same dev run. Figures are the rms difference in % of the transistor waveform's rms.
+
+| error | x1 tt | x2 tt | x1 slow_cold | x2 slow_cold | x1 fast_hot | x2 fast_hot |
+|---|---|---|---|---|---|---|
+| none | 0.07 | 0.92 | 0.27 | 1.54 | 0.15 | 0.85 |
+| tau 7% short | 11.50 | 70.40 | 7.89 | 22.66 | 11.42 | 75.83 |
+| tau 5% long | 7.73 | 46.87 | 5.03 | 13.78 | 8.00 | 52.62 |
+| tau2 x1.2 | 0.08 | 17.05 | 0.27 | 14.75 | 0.16 | 16.57 |
+| half the GBW (both lags doubled) | 12.30 | 74.16 | 10.59 | 44.62 | 12.15 | 79.21 |
+| a tenth of the DC gain | 0.12 | 1.69 | 0.29 | 1.14 | 0.33 | 4.03 |
+| DAC level 6% high | 28.21 | 155.43 | 24.97 | 104.59 | 26.24 | 153.62 |
+
+Every error but the DC gain breaks the replay rows (1% on x1, 3% on x2) at every corner. A tenth of the DC gain breaks them only at fast_hot, because its leak is too slow to show in 16 clocks. The sine bench's SNDR rows remain what guards the gain.
+
+**Separate edge delays make no visible distortion.** The model now takes the comparator's t0 and the DAC's delay for a rising and a falling bit apart. At tt they are 0.771 and 0.749 ns, and 151 and 172 ps, so the two edges reach the DAC within 1 ps of each other (0.922 and 0.921 ns). On the four sine records at tt the model gave HD2 -96.62 and HD3 -95.82 dBc, against -97.99 and -91.54 dBc on the transistors. In these records the quantization noise in one bin is about -98 dBc (84.7 dB SQNDR spread over 20 band bins), so both sides' harmonics lie within 6.5 dB of that floor, and the records cannot show distortion at this level. Longer records or the decimated words would be needed to measure it.
