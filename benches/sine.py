@@ -105,9 +105,9 @@ def model_phase(phase):
     return phase + 360.0 * FREQUENCY * loop.PERIOD
 
 
-def model_records(parameter_file, folder, replays=None):
-    """Bits of the model over the four records, with the same stimulus, clocks and window, or its
-    records when it replays each record's file"""
+def model_runs(parameter_file, folder, replays=None):
+    """The quiet model's runs over the four records, with the same stimulus and clocks, replaying each
+    record's file where replays are given"""
     if not os.path.isfile(parameter_file):
         raise model.ModelError(f"no parameter file at {parameter_file}")
 
@@ -123,20 +123,25 @@ def model_records(parameter_file, folder, replays=None):
         record = model.run(quiet, os.path.join(folder, f"model_{label}{index}.txt"), FIRST + CLOCKS, "sine",
                            seed=SEED, source_ohm=SOURCE_OHM, replay=replays[index] if replays else None,
                            amplitude_v=AMPLITUDE, frequency_hz=FREQUENCY, phase_deg=model_phase(phase))
-        records.append(record if replays else record.bits[FIRST:])
+        records.append(record)
     return records
+
+
+def model_records(parameter_file, folder):
+    """Bits of the model over the four records, with the same stimulus, clocks and window"""
+    return [record.bits[FIRST:] for record in model_runs(parameter_file, folder)]
 
 
 def replay_figures(parameter_file, folder, sampled):
     """x1 and x2 of the model's loop filter driven by each record's bits, against the transistors', over
     the recorded clocks of all four records"""
     paths = [replay.write(os.path.join(folder, f"replay{index}.txt"), *values) for index, values in enumerate(sampled)]
-    replayed = model_records(parameter_file, folder, paths)
+    replayed = model_runs(parameter_file, folder, paths)
+    compared = np.concatenate([np.arange(FIRST, FIRST + CLOCKS) + k * (FIRST + CLOCKS) for k in range(len(sampled))])
     figures = {}
     for position, name in ((1, "x1"), (2, "x2")):
         modelled = np.concatenate([getattr(record, name) for record in replayed])
         transistor = np.concatenate([values[position] for values in sampled])
-        compared = np.concatenate([np.arange(FIRST, FIRST + CLOCKS) + k * (FIRST + CLOCKS) for k in range(len(sampled))])
         figures[f"replay_{name}_pct"] = replay.difference_pct(modelled[compared], transistor[compared])
     for record, values in zip(replayed, sampled):
         if np.any(record.bits != values[0]):
