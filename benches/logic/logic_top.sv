@@ -9,7 +9,9 @@ module logic_top (
     logic done, pass;
     real vin, x1, x2;
 
-    natdsm_model model (.*, .bit_out(model_bit));
+    // Run the model free: no replayed bits, no state set
+    natdsm_model model (.*, .replay(1'b0), .replay_bit(1'b0), .sync(1'b0), .sync_x1(0.0),
+                        .sync_x2(0.0), .bit_out(model_bit));
 
     testcount logic_under_test (.*);
 
