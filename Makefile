@@ -3,8 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/natdsm.toml
 GMID := build/gmid/pfet_01v8_lvt_fast_hot.pkl
 SIZERS := $(wildcard design/size_*.py)
-LAYOUT_GDS := build/gds/integrator1.gds
-NETLIST := build/netlist/integrator1.spice
+DRAWN := integrator1
+LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
+NETLIST := $(DRAWN:%=build/netlist/%.spice)
 MODEL := build/model/natdsm_run
 
 .PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout netlist layout-png spectrum-png noise-plot model pass-rule flow
@@ -55,23 +56,23 @@ crossings: build/requirements.stamp
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-# Layout of the first integrator, drawn from its schematic, and its plot
+# Layouts of the integrators, each drawn from its schematic by its floorplan script, and their plots
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS): layout/integrator1.tcl cells/integrator1.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl </dev/null
+build/gds/%.gds: layout/%.tcl layout/draw.tcl cells/%.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -f $@
 
-# Netlist that sign-off simulates: Magic's capacitance-only extraction with exact parallel copies merged
+# Netlists that sign-off simulates: Magic's capacitance-only extraction with exact parallel copies merged
 netlist: $(NETLIST)
 # Extract through a configuration without the extracted key, which would hand back this netlist
-$(NETLIST): $(LAYOUT_GDS) layout/extract.toml natdsm/merge.py natdsm/netlist.py
-	signoff extract layout/extract.toml integrator1 --to build/extracted
+build/netlist/%.spice: build/gds/%.gds layout/extract.toml natdsm/merge.py natdsm/netlist.py
+	signoff extract layout/extract.toml $* --to build/extracted
 	mkdir -p $(dir $@)
-	$(PYTHON) -m natdsm.merge build/extracted/integrator1.spice $@ --cell integrator1
+	$(PYTHON) -m natdsm.merge build/extracted/$*.spice $@ --cell $*
 
 layout-png: $(LAYOUT_GDS)
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/integrator1_layout.png
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Input noise density at tt and 125 C, a .noise estimate on the extracted integrator1
 NOISE_RUN := build/signoff/noise_plot
