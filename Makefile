@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/natdsm.toml
 GMID := build/gmid/pfet_01v8_lvt_fast_hot.pkl
 SIZERS := $(wildcard design/size_*.py)
-DRAWN := integrator1
+DRAWN := integrator1 integrator2
 LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
 NETLIST := $(DRAWN:%=build/netlist/%.spice)
 MODEL := build/model/natdsm_run

@@ -1,4 +1,4 @@
-"""p/n capacitance balance of the simulated integrator1"""
+"""p/n capacitance balance of a drawn cell"""
 import argparse
 import os
 import sys

@@ -1,5 +1,8 @@
 First integrator loop gain, Tian injection between the OTA1 outputs and the feedback side
-.include $ROOT/cells/integrator2.spice
+* The extracted second integrator as the load. signoff puts its configuration's cells ahead
+* of this deck and ngspice keeps the first definition of a subcircuit, so where
+* integrator2 is a listed cell (its schematic, in natdsm) that one is simulated instead.
+.include $ROOT/build/netlist/integrator2.spice
 .include $ROOT/cells/summer.spice
 .include $ROOT/cells/comparator.spice
 .include $ROOT/top/wires.spice

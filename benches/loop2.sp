@@ -4,7 +4,10 @@ Second integrator loop gain, Tian injection between the OTA2 outputs and the fee
 .include $ROOT/top/wires.spice
 .include $ROOT/benches/load.spice
 
-* The first integrator drives from the static input
+* The first integrator drives from the static input. Its extraction is included
+* here because this configuration lists integrator2 alone; where integrator1 is a
+* listed cell (natdsm), signoff puts that same extraction first and ngspice keeps it.
+.include $ROOT/build/netlist/integrator1.spice
 .include $ROOT/benches/static_input.spice
 Xint1 inp inn dacp dacn x1p x1n x1p x1n vref ib1 vdd1 0 integrator1
 
@@ -30,6 +33,56 @@ Gdc1n 0 xint1.vgn x1n x1p 5u
 Gdc2p 0 xdut.vgp x2p x2n 50n
 Gdc2n 0 xdut.vgn x2n x2p 50n
 
+* Saturation margins come from copies of OTA2's devices, biased through buffers
+* at the labelled nets, because extraction renumbers the cell's own devices.
+Es_vdd s_vdd 0 vdd2 0 1
+Es_vss s_vss 0 0 0 1
+Es_vref s_vref 0 vref 0 1
+Es_ib2 s_ib2 0 ib2 0 1
+Es_otap s_otap 0 otap 0 1
+Es_otan s_otan 0 otan 0 1
+Es_vgp s_vgp 0 xdut.vgp 0 1
+Es_vgn s_vgn 0 xdut.vgn 0 1
+Es_tail s_tail 0 xdut.tail 0 1
+Es_dp s_dp 0 xdut.dp 0 1
+Es_dn s_dn 0 xdut.dn 0 1
+Es_nb s_nb 0 xdut.nb 0 1
+Es_nbf s_nbf 0 xdut.nbf 0 1
+Es_snf s_snf 0 xdut.snf 0 1
+Es_sfp s_sfp 0 xdut.sfp 0 1
+Es_sfn s_sfn 0 xdut.sfn 0 1
+Es_scp s_scp 0 xdut.scp 0 1
+Es_scn s_scn 0 xdut.scn 0 1
+Es_cmc s_cmc 0 xdut.cmc 0 1
+Es_s12 s_s12 0 xdut.s12 0 1
+Es_cs s_cs 0 xdut.cs 0 1
+Es_ea s_ea 0 xdut.ea 0 1
+Es_eb s_eb 0 xdut.eb 0 1
+Es_vcms s_vcms 0 xdut.vcms 0 1
+XSm1p s_dp s_vgp s_tail s_tail sky130_fd_pr__pfet_01v8_lvt w=10.00 l=4.00 nf=4
+XSm1n s_dn s_vgn s_tail s_tail sky130_fd_pr__pfet_01v8_lvt w=10.00 l=4.00 nf=4
+XSm5 s_tail s_ib2 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=18.10 l=2.00 nf=2
+XSm7p s_otap s_ib2 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=18.10 l=2.00 nf=2
+XSm7n s_otan s_ib2 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=18.10 l=2.00 nf=2
+XSmb0 s_ib2 s_ib2 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=9.05 l=2.00 nf=1
+XSmbn s_nb s_ib2 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=9.05 l=2.00 nf=1
+XSmbf s_nbf s_ib2 s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=9.05 l=2.00 nf=1
+XSm10a s_ea s_ea s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1.00 nf=1
+XSm10b s_eb s_eb s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1.00 nf=1
+XSm11 s_cmc s_eb s_vdd s_vdd sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1.00 nf=1
+XSmnd s_nb s_nb s_vss s_vss sky130_fd_pr__nfet_01v8 w=8.00 l=4.00 nf=4
+XSmnf s_nbf s_nbf s_snf s_vss sky130_fd_pr__nfet_01v8 w=8.00 l=4.00 nf=4
+XSm3fp s_dp s_nbf s_sfp s_vss sky130_fd_pr__nfet_01v8 w=6.00 l=4.00 nf=3
+XSm3fn s_dn s_nbf s_sfn s_vss sky130_fd_pr__nfet_01v8 w=6.00 l=4.00 nf=3
+XSm3cp s_dp s_cmc s_scp s_vss sky130_fd_pr__nfet_01v8 w=0.50 l=4.00 nf=1
+XSm3cn s_dn s_cmc s_scn s_vss sky130_fd_pr__nfet_01v8 w=0.50 l=4.00 nf=1
+XSm9 s_cs s_nb s_vss s_vss sky130_fd_pr__nfet_01v8 w=4.00 l=4.00 nf=2
+XSm12 s_cmc s_cmc s_s12 s_vss sky130_fd_pr__nfet_01v8 w=0.50 l=4.00 nf=1
+XSm6p s_otap s_dn s_vss s_vss sky130_fd_pr__nfet_01v8_lvt w=10.00 l=2.00 nf=2
+XSm6n s_otan s_dp s_vss s_vss sky130_fd_pr__nfet_01v8_lvt w=10.00 l=2.00 nf=2
+XSm8a s_ea s_vcms s_cs s_vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=1.00 nf=1
+XSm8b s_eb s_vref s_cs s_vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=1.00 nf=1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -48,27 +101,27 @@ end
 let idd = -i(vdd2)*1e6
 let reference = v(vref)
 set reference = "$&reference"
-echo "loop2: OTA2 tail $&@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[id] A, second stage $&@m.xdut.xm7p.msky130_fd_pr__pfet_01v8_lvt[id] A a side, CMFB tail $&@m.xdut.xm9.msky130_fd_pr__nfet_01v8[id] A"
+echo "loop2: OTA2 tail copy $&@m.xsm5.msky130_fd_pr__pfet_01v8_lvt[id] A, second stage copy $&@m.xsm7p.msky130_fd_pr__pfet_01v8_lvt[id] A a side, CMFB tail copy $&@m.xsm9.msky130_fd_pr__nfet_01v8[id] A"
 
-* worst saturation margin, by device name, because integrator2 stays a schematic
+* worst saturation margin of the copies
 let worst = 10
 set worstdevice = none
-foreach d xm1p xm1n xm5 xm7p xm7n xmb0 xmbn xmbf xm10a xm10b xm11
-  let margin = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+foreach d m1p m1n m5 m7p m7n mb0 mbn mbf m10a m10b m11
+  let margin = abs(@m.xs{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xs{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
     set worstdevice = $d
   end
 end
-foreach d xmnd xmnf xm3fp xm3fn xm3cp xm3cn xm9 xm12
-  let margin = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+foreach d mnd mnf m3fp m3fn m3cp m3cn m9 m12
+  let margin = abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8[vdsat])
   if margin < worst
     let worst = margin
     set worstdevice = $d
   end
 end
-foreach d xm6p xm6n xm8a xm8b
-  let margin = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+foreach d m6p m6n m8a m8b
+  let margin = abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xs{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
     set worstdevice = $d
@@ -76,7 +129,7 @@ foreach d xm6p xm6n xm8a xm8b
 end
 let satmargin = worst*1e3
 echo "sat_margin_mv = $&satmargin"
-echo "loop2: worst saturation margin in $worstdevice"
+echo "loop2: worst saturation margin in the copy of x$worstdevice"
 echo "idd_ua = $&idd"
 
 * differential injection, voltage then current

@@ -323,11 +323,21 @@ proc mos_row {islands {both 0}} {
     set sd_nets [mirrored $sd_nets]
     set count [llength $sd_nets]
     set span [expr {$count * $BAR + ($count - 1) * ($PITCH - $BAR)}]
-    if {$span > [um $per]} { fail "$count S/D nets do not fit a [format %.2f $per] um finger" }
     set sd_y [dict create]
-    foreach net $sd_nets k [lsearch -all $sd_nets *] { dict set sd_y $net [expr {$span / 2 - $BAR / 2 - $k * $PITCH}] }
     set slots [dict create top {} bottom {}]
-    foreach net [mirrored $gate_nets] {
+
+    # Fingers too narrow for their S/D tracks get the tracks in slots below
+    # the row instead, with gate contacts on top only, so that the stripes
+    # can run down past the diffusion
+    set narrow [expr {$span > [um $per]}]
+    if {$narrow && $both} { fail "$count S/D nets do not fit a [format %.2f $per] um finger" }
+    if {$narrow} {
+        dict set slots top [mirrored $gate_nets]
+        dict set slots bottom $sd_nets
+    } else {
+        foreach net $sd_nets k [lsearch -all $sd_nets *] { dict set sd_y $net [expr {$span / 2 - $BAR / 2 - $k * $PITCH}] }
+    }
+    foreach net [expr {$narrow ? {} : [mirrored $gate_nets]}] {
         if {$both || [twin $net] eq $net || [regexp {p\d*$} $net]} { dict lappend slots top $net }
         if {!$both && [twin $net] eq $net} {
             dict lappend slots bottom $net
@@ -340,7 +350,7 @@ proc mos_row {islands {both 0}} {
     # Size the guard ring for the gate slots, from a first cell drawn at the
     # defaults. The ring gets metal1 on its sides only, because with all four
     # the generator's mcon arrays collide at the corners (ct.2, m1.1).
-    set base [dict create w $per l $l topc 1 botc 1 guard 1 viagb 0 viagt 0 viagl 100 viagr 100]
+    set base [dict create w $per l $l topc 1 botc [expr {$narrow ? 0 : 1}] guard 1 viagb 0 viagt 0 viagl 100 viagr 100]
     set probe [gen $model [dict merge $base [dict create nf [llength [lindex $specs 0 5]]]]]
     set pad_top [tcl::mathfunc::max {*}[lmap box [dict get $probe m1] { lindex $box 1 }]]
     set poly_top [lindex [bbox_of [layers [dict get $probe shapes] poly]] 3]
@@ -387,6 +397,11 @@ proc mos_row {islands {both 0}} {
                 lappend prims [list rect metal1 [list $rx1 $sy1 $sx2 $sy2]]
             } elseif {$net eq $bulk && $k == $nf} {
                 lappend prims [list rect metal1 [list $sx1 $sy1 $rx2 $sy2]]
+            } elseif {$narrow} {
+                set y [expr {-$pad_top - [lsearch [dict get $slots bottom] $net] * $PITCH - $BAR / 2}]
+                lappend prims [list rect metal1 [list $sx1 [expr {$y - $BAR / 2}] $sx2 $sy2]]
+                lappend prims [list via via1 [middle $sx1 $sx2] $y]
+                dict lappend bars [list $net $y] [middle $sx1 $sx2]
             } else {
                 lappend prims [list via via1 [middle $sx1 $sx2] [dict get $sd_y $net]]
                 dict lappend bars [list $net [dict get $sd_y $net]] [middle $sx1 $sx2]
@@ -397,6 +412,7 @@ proc mos_row {islands {both 0}} {
         foreach finger $fingers top [dict get $terminals top] bottom [dict get $terminals bottom] k [lsearch -all $fingers *] {
             set gate [lindex $finger 2]
             foreach side {top bottom} pad [list $top $bottom] sign {1 -1} {
+                if {$pad eq ""} continue
                 lassign $pad px1 py1 px2 py2
                 if {$gate eq "D"} {
                     if {$k != 0 && $k != $nf - 1} { fail "dummy finger inside an island" }
@@ -549,8 +565,9 @@ proc res_array {orient items} {
 # Parallel units form one array, two columns wide when there are several,
 # with a metal4 bar for the top plates below it and one for the bottom
 # plates above it. The bars keep 1 um off the plates, so
-# that a via3 on them stays 1.34 um from the cap (capm.11).
-proc cap_array {names} {
+# that a via3 on them stays 1.34 um from the cap (capm.11). COLUMNS sets
+# another width.
+proc cap_array {names {columns ""}} {
     global LINE
     set first [lindex $names 0]
     foreach name $names {
@@ -558,8 +575,8 @@ proc cap_array {names} {
             fail "$name does not match $first"
         }
     }
-    set nx [expr {[llength $names] > 1 ? 2 : 1}]
-    if {[llength $names] % $nx} { fail "[llength $names] units do not fill two columns" }
+    set nx [expr {$columns ne "" ? $columns : [llength $names] > 1 ? 2 : 1}]
+    if {[llength $names] % $nx} { fail "[llength $names] units do not fill $nx columns" }
     set info [gen sky130_fd_pr__cap_mim_m3_1 [dict create w [dev $first w] l [dev $first l] nx $nx ny [expr {[llength $names] / $nx}]]]
     foreach name $names { dict incr ::units_drawn $name }
     lassign [dev $first nets] upper lower
