@@ -75,7 +75,7 @@ lassign [centre $cmfb_load $y] lx1 ly1 lx2 ly2
 lassign [centre $bias [expr {$ly2 + $gap}]] bx1 by1 bx2 by2
 lassign [centre $output [expr {$by2 + $gap}]] ox1 oy1 ox2 oy2
 foreach side {n p} other {p n} flip {0 1} {
-    set cc_box [put [set cc$side] [um -34.0] $y $flip]
+    set cc_box [put [set cc$side] [um -36.0] $y $flip]
     set cs_box [put [set cs$other] [um -62.0] [expr {$y + [um 6.0]}] $flip]
 }
 set top_t [max $oy2 [lindex $cc_box 3]]
@@ -85,20 +85,19 @@ lassign [centre $sense [expr {$top_t + [um 2.0]}]] sx1 sy1 sx2 sy2
 foreach {name value} [list bottom $ry1 c2_bottom $base middle_top $top_m top_top $top_t sense_top $sy2] {
     set $name [expr {$value / 200.0}]
 }
-foreach name {cmfb_tail cmfb_pair} { set ${name}_top [expr {[lindex [set ${name}_box] 3] / 200.0}] }
-set low_vg [expr {[lindex $low_box 1] / 200.0}]
+foreach name {cmfb_tail cmfb_pair load_res} { set ${name}_top [expr {[lindex [set ${name}_box] 3] / 200.0}] }
 
-# Run the outer trunks, and vg from R2's ends to C2's low groups
+# Run the outer trunks, and vg from R2's ends to the channel
 twins vss -69.4 $bottom $sense_top
 twins x2n -68.7 $c2_bottom $sense_top
 twins x2p -68.0 $c2_bottom $sense_top
-twins vgp -51.75 $bottom [expr {$low_vg + 1.0}]
+twins vgp -51.75 $bottom [expr {$c2_bottom - 1.3}]
 twins vcms -63.4 $middle_top $sense_top
 
 # Join C2's groups across the axis, and the channel trunks to the pair
-twins vgp -24.0 $c2_bottom [expr {$middle_top - 30.0}]
+twins vgp -24.0 [expr {$c2_bottom - 1.3}] [expr {$middle_top - 30.0}]
 twins vgn -23.3 $c2_bottom [expr {$middle_top - 30.0}]
-twin_link vgp [expr {$low_vg + 0.2}] -51.75 -24.0 metal4
+twin_link vgp [expr {$c2_bottom - 1.3}] -51.75 -24.0
 link vgp 40.6 -24.0 23.3 metal4
 link vgn 41.6 -23.3 24.0 metal4
 link x2p [expr {$middle_top + 1.2}] -68.0 68.7 metal4
@@ -106,11 +105,12 @@ link x2n [expr {$middle_top + 2.6}] -68.7 68.0 metal4
 
 # Cross the OTA rows
 twins vss -22.6 $c2_bottom $middle_top
+twin_link vss [expr {$load_res_top + 0.6}] -69.4 -22.6
 twins tail -13.45 $c2_bottom $top_top
 twins dp -4.3 $c2_bottom $middle_top
 twins scp -5.55 $c2_bottom $middle_top
 twins sfp -15.0 $c2_bottom $middle_top
-twins zn -24.0 [expr {$middle_top - 10.0}] $top_top
+twins zn -21.0 [expr {$middle_top - 10.0}] $top_top
 trunk cmc 0.0 $c2_bottom [expr {$cmfb_tail_top + 0.6}]
 trunk cmc 11.8 [expr {$cmfb_tail_top + 0.6}] $top_top
 link cmc [expr {$cmfb_tail_top + 0.6}] 0.0 11.8
