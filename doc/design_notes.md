@@ -128,6 +128,22 @@ loop1's complex loop gain, differential and common mode, agreed within 2.1e-8 of
 
 **Offset spread on the redrawn cell.** The CI run of commit 77cc8ce gave mean ± 3 sigma of -9.75 / +10.89, -9.13 / +10.36 and -10.23 / +11.42 mV at tt, slow_cold and fast_hot, against -8.10 / +7.66 mV at tt before the redraw, a sigma of 3.44 mV against 2.63 mV over the same 20 seeds. The redrawn cell has the same device areas: each folded Rin and Rdac segment is two half strips in series, whose mismatch adds to the same variance, and the merged MOSFETs carry `mult`. Its devices are numbered differently, so each seed draws differently, and the change of Rz and Cc alone, which moves no DC figure, left the same seeds correlated at only -0.16, because the 167-clock record's quantization adds its own spread. 60 samples at tt gave a sigma of 3.18 mV (95% interval 2.70 to 3.88 mV), which overlaps the interval of the 20 samples before (2.00 to 3.84 mV). The margin to the ±15 mV row is 3.6 mV at worst, so no device was changed.
 
+## Drawn integrator2
+
+integrator2 is drawn by its own floorplan script with the procedures that integrator1 uses. The figures below come from `signoff run signoff/integrator2.toml` on the merged extraction.
+
+**Fingers and segments that the drawing cannot take.** The pair's two fingers give no quarter for a cross-coupled pair of rows, so XM1p and XM1n became four 2.5 µm fingers (same W and L). A folded 500.81 µm sensing segment would be 250 µm wide, so each side is now eight 250.40 µm segments (2.0032 MOhm against 2.0032 MOhm). C2 is six 0.25 pF units a side, Cc's size, so that it can be a common-centroid quad of three-unit groups.
+
+**S/D tracks that do not fit a 0.5 µm finger.** The CMFB and steering devices (0.45 to 0.5 µm) have no room for two S/D tracks over their diffusion. Such a row now takes its gate contacts on top only and runs its S/D stripes down to slots below the diffusion. Rows that fit are drawn as before, so integrator1's GDS is unchanged (KLayout XOR against the drawing before the split: no difference on any layer, the same 50 labels).
+
+**Central vss reached only through the substrate.** The first integrator2 run failed LVS with an NMOS source that reached vss only through the substrate, because the channel vss trunks had no link to the outer trunks that carry the pin. A vss link now joins them above the load resistors.
+
+**Metal3 too close to C2 and Cc.** The outer vg trunk ended under C2's lower groups and the zn trunk ran beside Cc, 0.8 µm from their bottom plates (capm.2b, capm.11). The vg trunk now ends below C2 and joins the channel by a metal2 link, and Cc moved 2 µm out from the zn trunk.
+
+**p/n coupling of the cross-coupled nets.** C2's quad needs x2p, x2n, vgp and vgn to cross the axis. With the x2 links over the second-stage row, x2n coupled 2.9 fF more to vss than x2p. The links now cross in a 5 µm gap below the PMOS rows, which costs 335 µm². The same check found nbf beside scn only, s12 running beside scp for 56 µm, cmc beside otan only and an n-well widened on one side by the CMFB loads, and each was mirrored or moved. The balance bench then gave 0.213%, 0.282 fF and a coupling ratio of 0.827.
+
+**CMFB phase margin of 33.9 degrees at fast_hot, extracted (not fixed).** loop2 on the extracted cell gives a common-mode margin of 36.3, 36.6 and 33.9 degrees at tt, slow_cold and fast_hot. The schematic gives 55.9 degrees at fast_hot (`signoff sim signoff/integrator2.toml loop2 --corner fast_hot --schematic`), against the specification's 45 degrees in the pm_integrator2_cm row of natdsm. The likely cause is wiring on the CMFB nodes: vcms carries 38.1 fF against 25 fF of sensing capacitance (integrator1: 49.6 fF against 100 fF), and ea and eb carry 15.9 and 18.8 fF (integrator1: 3.8 and 6.6 fF) because their trunks run about 35 µm from the NMOS CMFB pair to its PMOS loads. This has not been run further. integrator2's layout key must not go into natdsm until the CMFB wiring is shortened and the row is met.
+
 ## Model and test logic
 
 **Verilator build time.** The model advances each sub-step by one matrix exponential of the loop, and with Verilator's default loop unrolling the build took 6.5 to 7.7 minutes. `--unroll-count 1` (and `--unroll-stmts 1` for the logic bench) keeps the loops rolled, and the build takes 13 to 35 s.
