@@ -142,7 +142,20 @@ integrator2 is drawn by its own floorplan script with the procedures that integr
 
 **p/n coupling of the cross-coupled nets.** C2's quad needs x2p, x2n, vgp and vgn to cross the axis. With the x2 links over the second-stage row, x2n coupled 2.9 fF more to vss than x2p. The links now cross in a 5 µm gap below the PMOS rows, which costs 335 µm². The same check found nbf beside scn only, s12 running beside scp for 56 µm, cmc beside otan only and an n-well widened on one side by the CMFB loads, and each was mirrored or moved. The balance bench then gave 0.213%, 0.282 fF and a coupling ratio of 0.827.
 
-**CMFB phase margin of 33.9 degrees at fast_hot, extracted (not fixed).** loop2 on the extracted cell gives a common-mode margin of 36.3, 36.6 and 33.9 degrees at tt, slow_cold and fast_hot. The schematic gives 55.9 degrees at fast_hot (`signoff sim signoff/integrator2.toml loop2 --corner fast_hot --schematic`), against the specification's 45 degrees in the pm_integrator2_cm row of natdsm. The likely cause is wiring on the CMFB nodes: vcms carries 38.1 fF against 25 fF of sensing capacitance (integrator1: 49.6 fF against 100 fF), and ea and eb carry 15.9 and 18.8 fF (integrator1: 3.8 and 6.6 fF) because their trunks run about 35 µm from the NMOS CMFB pair to its PMOS loads. This has not been run further. integrator2's layout key must not go into natdsm until the CMFB wiring is shortened and the row is met.
+**CMFB phase margin of 33.9 degrees at fast_hot, extracted.** loop2 on the extracted cell gave a common-mode margin of 36.3, 36.6 and 33.9 degrees at tt, slow_cold and fast_hot, against 55.9 degrees on the schematic at fast_hot and the specification's 45 degrees (pm_integrator2_cm). vcms carried 38.1 fF of wiring against 25 fF of sensing capacitance, ea and eb 15.9 and 18.8 fF (7.8 fF between them), and cmc 18.4 fF. Adding each net's extracted capacitance to the schematic one at a time (`signoff sim signoff/natdsm.toml loop2 --corner fast_hot`, schematic integrator2) showed where the margin went:
+
+| capacitance added to the schematic | CMFB margin at fast_hot (deg) |
+|---|---|
+| none | 55.85 |
+| vcms, 38 fF to vss | 46.33 |
+| ea and eb | 51.59 |
+| cmc | 50.22 |
+| scp, scn and s12 | 56.10 |
+| all of these, vcms's share to x2p and x2n as coupling | 41.50 |
+| all, with Cs of 50 fF | 52.37 |
+| all, with Cs of 100 fF | 63.71 |
+
+With 25 fF, vcms forms a lag network with the sensing resistors whose pole and zero (1.9 and 3.5 MHz) straddle the 1.7 MHz CMFB crossover. Shortening the trunks was the first attempt and changed nothing, because `finish` already spans each trunk over its own bars only. The fix keeps integrator1's 100 fF Cs in integrator2 instead of a quarter of it, since the wiring does not scale with the impedance. The cell's area stayed at 26,213 um2. On the extracted cell the CMFB margin is now 61.04, 64.33 and 56.18 degrees at tt, slow_cold and fast_hot. The differential margin fell from 70.84, 79.00 and 63.06 degrees to 67.44, 74.82 and 60.27, and the crossover from 10.19, 12.49 and 8.72 MHz to 9.89, 11.98 and 8.49 MHz (`signoff sim signoff/integrator2.toml loop2` one corner at a time).
 
 ## Model and test logic
 
