@@ -266,19 +266,26 @@ def quarter(one):
             two.add(name, width, poly_length(4 * value, width), 1, f"{4 * value / 1e3:.0f} kOhm, four times OTA1's",
                     4 * value)
             continue
+        if name.startswith("XM1p"):
+            two.add(name, round(width / 4, 2), length, fingers // 2, "a quarter of OTA1's, four fingers to cross-couple")
+            continue
         if name.startswith("XM3fp"):
             two.add(name, round(width / 4, 2), length, fingers // 4, "a quarter of OTA1's, fingers as XMnf")
             continue
         new_fingers = fingers // 4 if fingers % 4 == 0 else fingers
         two.add(name, round(width / 4, 2), length, new_fingers, "a quarter of OTA1's")
-    side = mim_side(1.5e-12)
-    two.add("XC2p XC2n", side, side, 1, "1.5 pF per side")
+    # Draw C2 as six of Cc's units, for a common-centroid array
+    miller = next(value for name, *_, value in one.rows if name.startswith("XCc"))
+    side = mim_side(miller / 4)
+    two.add("XC2p1-6 XC2n1-6", side, side, 1, f"{6 * miller / 4 * 1e12:.2f} pF per side as six of Cc's units")
     segment = poly_length(200e3, 0.35)
     two.add("XR2*1-4 XRb*1-4", 0.35, segment, 1, "four 200 kOhm segments, 800 kOhm input and bleed")
-    sense_segment = poly_length(500e3, 0.35)
-    two.add("XRs*1-4", 0.35, sense_segment, 1, "four 500 kOhm segments, 2 MOhm sensing")
-    sense_cap_side = mim_side(25e-15)
-    two.add("XCsp XCsn", sense_cap_side, sense_cap_side, 1, "25 fF across each sensing resistor")
+    # eight segments, because a folded 500 kOhm segment would be wider than the cell
+    sense_segment = poly_length(250e3, 0.35)
+    two.add("XRs*1-8", 0.35, sense_segment, 1, "eight 250 kOhm segments, 2 MOhm sensing")
+    # OTA1's 100 fF rather than a quarter, because the wiring on vcms does not scale
+    sense_cap_side = mim_side(100e-15)
+    two.add("XCsp XCsn", sense_cap_side, sense_cap_side, 1, "OTA1's 100 fF, above the wiring on vcms")
     return two
 
 
