@@ -105,8 +105,11 @@ def logic_figures(record, events, supply):
     return figures
 
 
-def transistor_figures(record, supply):
-    """Figures of the transistor record, and the index of the first falling edge after each mode change"""
+def transistor_figures(record, supply, clocks):
+    """Figures of the transistor record, and the index of the first falling edge after each mode change
+
+    clocks holds the record's bit, x1 and x2 at each clock, from replay.sampled.
+    """
     time, clock, bit = record["time"], record["v(clk)"], record["v(bit)"]
 
     # Find the two mode changes on the pins
@@ -122,17 +125,13 @@ def transistor_figures(record, supply):
     bits = measure.test_windows(time, clock, bit, events, supply, SYNC, WAIT, LENGTH)
     late = bench.refuse_late_decisions(time, clock, bit, supply, events[0], label="testmode")
 
-    # Sample x1 and x2 in the model's signs at the rising edge that decides each counted bit
-    rising = measure.crossings(time, clock, supply / 2, rising=True)
-    deciding = np.searchsorted(rising, falling) - 1
+    # Take x1 and x2 at the rising edge that decides each counted bit, which is clock k for the k-th
+    # falling edge, since the sampled clocks alternate
+    _, x1, x2 = clocks
     spans = windows([entry + SYNC + WAIT for entry in entries])
-    if deciding[spans[0][0]] < 0:
-        raise measure.MeasurementError("a counted bit has no rising clock edge before it")
-    x1 = record["v(xdut.x1n)"] - record["v(xdut.x1p)"]
-    x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
-    instants = [rising[deciding[span]] for span in spans]
-    figures = statistics("", bits, [np.interp(t, time, x1) for t in instants],
-                         [np.interp(t, time, x2) for t in instants])
+    if spans[-1][-1] >= x1.size:
+        raise measure.MeasurementError(f"the record holds {x1.size} clocks, short of the count windows")
+    figures = statistics("", bits, [x1[span] for span in spans], [x2[span] for span in spans])
     figures["decision_max_ns"] = late
 
     # Add the dead-integrator statistic and the logic's own verdict
@@ -156,7 +155,7 @@ def model_figures(parameter_file, folder, entries):
     return figures
 
 
-def replay_figures(parameter_files, folder, record, supply, entries):
+def replay_figures(parameter_files, folder, clocks, entries):
     """x1 and x2 of the model's loop filter driven by the transistor bits, against the transistors'
 
     Each parameter file is replayed, the measured one first, and its differences over both count
@@ -164,9 +163,7 @@ def replay_figures(parameter_files, folder, record, supply, entries):
     """
     spans = windows([entry + SYNC + WAIT for entry in entries])
     clocks = spans[-1][-1] + 1
-    bits, x1, x2 = replay.sampled(record["time"], record["v(clk)"], record["v(bit)"],
-                                  record["v(xdut.x1n)"] - record["v(xdut.x1p)"],
-                                  record["v(xdut.x2p)"] - record["v(xdut.x2n)"], supply)
+    bits, x1, x2 = clocks
     if bits.size < clocks:
         raise measure.MeasurementError(f"the record holds {bits.size} of the {clocks} clocks to replay")
     path = replay.write(os.path.join(folder, "replay.txt"), bits[:clocks], x1[:clocks], x2[:clocks])
@@ -198,7 +195,11 @@ def main():
         record = pool.submit(transistors, folder)
         measured = pool.submit(params.measure, folder, 3)
         record, _ = record.result(), measured.result()
-    figures, entries = transistor_figures(record, supply)
+    # Sample every clock in the model's signs, then take the transistor figures
+    clocks = replay.sampled(record["time"], record["v(clk)"], record["v(bit)"],
+                            record["v(xdut.x1n)"] - record["v(xdut.x1p)"],
+                            record["v(xdut.x2p)"] - record["v(xdut.x2n)"], supply)
+    figures, entries = transistor_figures(record, supply, clocks)
     report(figures)
 
     # Run the quiet model through the same windows, since the transistors make no noise in transient
@@ -219,7 +220,7 @@ def main():
     values = params.read_parameters(quiet)
     long_tau = model.variant(quiet, os.path.join(folder, "params_tau_long.txt"), "tau_in_s and tau_dac_s 5% long",
                              tau_in_s=1.05 * values["tau_in_s"], tau_dac_s=1.05 * values["tau_dac_s"])
-    report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, record, supply, entries))
+    report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, clocks, entries))
 
 
 if __name__ == "__main__":

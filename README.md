@@ -178,13 +178,13 @@ The second-integrator check has no margin. A second-order loop at a DC input can
 
 You need the following on the machine:
 - `signoff`, the project's sign-off command. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
-- ngspice 45 and the sky130A kit under `$PDK_ROOT`, with Magic, netgen and KLayout for the drawn integrator1.
+- ngspice 45 and the sky130A kit under `$PDK_ROOT`, with Magic, netgen and KLayout for the drawn integrators.
 - Verilator 5 for the real-number model and the test logic, Icarus Verilog for the logic's reset test, and Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for the logic's flow.
 - Python 3.11 with the packages in `requirements.txt`. The project imports numpy, scipy, matplotlib, pytest, pydsm (delta-sigma simulation, used to cross-check the ideal loop) and pygmid (gm/ID look-ups). pydsm builds only with Debian's libopenblas-dev installed.
 
 `.ci/run` installs all of these that a fresh machine lacks, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
-To run the whole modulator at typical in test mode and converting a -6 dBFS 1 kHz sine, which builds integrator1's layout, its merged netlist and the model first, prints the test-mode counts, the SQNDR, HD2 and HD3, and writes `build/demo/spectrum.png` (20 minutes and 69 CPU minutes on this machine's 8 cores, run once in a fresh clone of commit 3969839 with an empty HOME):
+To run the whole modulator at typical in test mode and converting a -6 dBFS 1 kHz sine, which builds the integrators' layouts, their merged netlists and the model first, prints the test-mode counts, the SQNDR, HD2 and HD3, and writes `build/demo/spectrum.png` (20 minutes and 69 CPU minutes on this machine's 8 cores, run once in a fresh clone of commit 3969839 with an empty HOME):
 
     make demo
 
@@ -192,7 +192,7 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (integrator1's GDS in `build/gds`, drawn by `layout/integrator1.tcl` with Magic's device generators), `make netlist` (Magic's extraction of it with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
 
 ## Documents
 

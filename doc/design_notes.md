@@ -155,7 +155,7 @@ integrator2 is drawn by its own floorplan script with the procedures that integr
 | all, with Cs of 50 fF | 52.37 |
 | all, with Cs of 100 fF | 63.71 |
 
-With 25 fF, vcms forms a lag network with the sensing resistors whose pole and zero (1.9 and 3.5 MHz) straddle the 1.7 MHz CMFB crossover. Shortening the trunks was the first attempt and changed nothing, because `finish` already spans each trunk over its own bars only. The fix keeps integrator1's 100 fF Cs in integrator2 instead of a quarter of it, since the wiring does not scale with the impedance. The cell's area stayed at 26,213 um2. On the extracted cell the CMFB margin is now 61.04, 64.33 and 56.18 degrees at tt, slow_cold and fast_hot. The differential margin fell from 70.84, 79.00 and 63.06 degrees to 67.44, 74.82 and 60.27, and the crossover from 10.19, 12.49 and 8.72 MHz to 9.89, 11.98 and 8.49 MHz (`signoff sim signoff/integrator2.toml loop2` one corner at a time).
+With 25 fF, vcms forms a lag network with the sensing resistors whose pole and zero (1.9 and 3.5 MHz) straddle the 1.7 MHz CMFB crossover. Shortening the trunks was the first attempt and changed nothing, because `finish` already spans each trunk over its own bars only. The fix keeps integrator1's 100 fF Cs in integrator2 instead of a quarter of it, since the wiring does not scale with the impedance. The cell's area stayed at 26,213 um2. On the extracted cell the CMFB margin is now 61.04, 64.33 and 56.18 degrees at tt, slow_cold and fast_hot. The differential margin fell from 70.84, 79.00 and 63.06 degrees to 67.44, 74.82 and 60.27, and the crossover from 10.19, 12.49 and 8.72 MHz to 9.89, 11.98 and 8.49 MHz (`signoff sim signoff/integrator2.toml loop2` one corner at a time, on commit 59d1275).
 
 ## Model and test logic
 
