@@ -625,6 +625,15 @@ proc centroid {a b n} {
     return [lmap k [lsearch -all [lrepeat [expr {2 * $n}] x] x] { expr {$k in [lindex $best 1] ? $a : $b} }]
 }
 
+# Draw the input pair XM1p/XM1n as two rows inside one well, with each
+# row's halves swapped in the other, for a common centroid
+proc cross_pair {} {
+    set quarter [expr {[half XM1p] / 2}]
+    set p [pairs [lrepeat $quarter XM1p]]
+    set n [pairs [lrepeat $quarter XM1n]]
+    return [list [mos_row [list [list D {*}$p {*}$n D]] 1] [mos_row [list [list D {*}$n {*}$p D]] 1]]
+}
+
 # Fold chain segments, listed top to bottom, p chains ending on the left
 proc hairpins {names} {
     return [list D {*}[lmap name [lreverse $names] { list $name [expr {[regexp {p\d$} $name] ? "left" : "right"}] }] D]

@@ -5,9 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Build the blocks
 note "building blocks"
-set quarter [expr {[half XM1p] / 2}]
-set pair_a [mos_row [list [list D {*}[pairs [lrepeat $quarter XM1p]] {*}[pairs [lrepeat $quarter XM1n]] D]] 1]
-set pair_b [mos_row [list [list D {*}[pairs [lrepeat $quarter XM1n]] {*}[pairs [lrepeat $quarter XM1p]] D]] 1]
+lassign [cross_pair] pair_a pair_b
 set loads [expr {[half XM3fp] / 2}]
 set loads_a [mos_row [list {fill XM3fp 1} [pairs [lrepeat $loads XM3fp]] [pairs [lrepeat $loads XM3fn]] {fill XM3fp 1}]]
 set loads_b [mos_row [list {fill XM3fp 1} [pairs [lrepeat $loads XM3fn]] [pairs [lrepeat $loads XM3fp]] {fill XM3fp 1}]]

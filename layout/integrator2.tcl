@@ -5,9 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Build the blocks
 note "building blocks"
-set quarter [expr {[half XM1p] / 2}]
-set pair_a [mos_row [list [list D {*}[pairs [lrepeat $quarter XM1p]] {*}[pairs [lrepeat $quarter XM1n]] D]] 1]
-set pair_b [mos_row [list [list D {*}[pairs [lrepeat $quarter XM1n]] {*}[pairs [lrepeat $quarter XM1p]] D]] 1]
+lassign [cross_pair] pair_a pair_b
 set loads [mos_row {{fill XM3fp 1} {+XM3fp -XM3fp +XM3fp} {-XM3fn +XM3fn -XM3fn} {fill XM3fp 1}}]
 set steer [mos_row {{fill XM3cp 1} {+XM3cp} {-XM3cn} {fill XM3cp 1}}]
 set second [mos_row [list [list D {*}[pairs [centroid XM6n XM6p [half XM6n]]] D]]]
