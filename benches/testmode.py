@@ -105,10 +105,10 @@ def logic_figures(record, events, supply):
     return figures
 
 
-def transistor_figures(record, supply, clocks):
+def transistor_figures(record, supply, sampled):
     """Figures of the transistor record, and the index of the first falling edge after each mode change
 
-    clocks holds the record's bit, x1 and x2 at each clock, from replay.sampled.
+    sampled holds the record's bit, x1 and x2 at each clock, from replay.sampled.
     """
     time, clock, bit = record["time"], record["v(clk)"], record["v(bit)"]
 
@@ -127,7 +127,7 @@ def transistor_figures(record, supply, clocks):
 
     # Take x1 and x2 at the rising edge that decides each counted bit, which is clock k for the k-th
     # falling edge, since the sampled clocks alternate
-    _, x1, x2 = clocks
+    _, x1, x2 = sampled
     spans = windows([entry + SYNC + WAIT for entry in entries])
     if spans[-1][-1] >= x1.size:
         raise measure.MeasurementError(f"the record holds {x1.size} clocks, short of the count windows")
@@ -155,7 +155,7 @@ def model_figures(parameter_file, folder, entries):
     return figures
 
 
-def replay_figures(parameter_files, folder, clocks, entries):
+def replay_figures(parameter_files, folder, sampled, entries):
     """x1 and x2 of the model's loop filter driven by the transistor bits, against the transistors'
 
     Each parameter file is replayed, the measured one first, and its differences over both count
@@ -163,7 +163,7 @@ def replay_figures(parameter_files, folder, clocks, entries):
     """
     spans = windows([entry + SYNC + WAIT for entry in entries])
     clocks = spans[-1][-1] + 1
-    bits, x1, x2 = clocks
+    bits, x1, x2 = sampled
     if bits.size < clocks:
         raise measure.MeasurementError(f"the record holds {bits.size} of the {clocks} clocks to replay")
     path = replay.write(os.path.join(folder, "replay.txt"), bits[:clocks], x1[:clocks], x2[:clocks])
@@ -196,10 +196,10 @@ def main():
         measured = pool.submit(params.measure, folder, 3)
         record, _ = record.result(), measured.result()
     # Sample every clock in the model's signs, then take the transistor figures
-    clocks = replay.sampled(record["time"], record["v(clk)"], record["v(bit)"],
+    sampled = replay.sampled(record["time"], record["v(clk)"], record["v(bit)"],
                             record["v(xdut.x1n)"] - record["v(xdut.x1p)"],
                             record["v(xdut.x2p)"] - record["v(xdut.x2n)"], supply)
-    figures, entries = transistor_figures(record, supply, clocks)
+    figures, entries = transistor_figures(record, supply, sampled)
     report(figures)
 
     # Run the quiet model through the same windows, since the transistors make no noise in transient
@@ -220,7 +220,7 @@ def main():
     values = params.read_parameters(quiet)
     long_tau = model.variant(quiet, os.path.join(folder, "params_tau_long.txt"), "tau_in_s and tau_dac_s 5% long",
                              tau_in_s=1.05 * values["tau_in_s"], tau_dac_s=1.05 * values["tau_dac_s"])
-    report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, clocks, entries))
+    report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, sampled, entries))
 
 
 if __name__ == "__main__":
