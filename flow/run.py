@@ -1,6 +1,7 @@
 """testcount through the OpenROAD flow on sky130hd, with route violations and corner slacks"""
 import glob
 import json
+import math
 import os
 import re
 import subprocess
@@ -28,11 +29,14 @@ write_spef {spef}
 read_spef {spef}
 set_timing_derate -early {early}
 set_timing_derate -late {late}
+puts "clocks = [llength [all_clocks]]"
+foreach clock [all_clocks] {{ puts "period_ns = [get_property $clock period]" }}
+puts "registers = [llength [all_registers]]"
+puts "clocked_registers = [llength [all_registers -clock [all_clocks]]]"
+check_setup -verbose
 puts "setup_slack_ns = [sta::worst_slack -max]"
 puts "hold_slack_ns = [sta::worst_slack -min]"
-puts "clocks = [llength [all_clocks]]"
 """
-
 
 class FlowError(RuntimeError):
     """A flow step or report that cannot give its figure"""
@@ -102,17 +106,60 @@ def corner_slack(work, pdk_root, corner):
         handle.write(output)
     if result.returncode != 0 or re.search(r"^\[ERROR", output, re.MULTILINE):
         raise FlowError(f"openroad failed at the {corner} corner, see sta_{corner}.log")
+    setup, hold = read_timing(output, corner)
+    print(f"flow: {corner} corner, setup {setup:.3f} ns, hold {hold:.3f} ns", flush=True)
+    return setup, hold
+
+
+def read_timing(output, corner):
+    """Worst setup and hold slack of one corner's STA report, refused unless every register is timed
+
+    A clock that reaches no port becomes a virtual clock, and OpenSTA then reports 1e39 of slack, so
+    the report must show one clock with a period, every register on it and no check_setup warning.
+    """
     figures = {}
-    for name in ("setup_slack_ns", "hold_slack_ns", "clocks"):
-        match = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
-        if not match:
-            raise FlowError(f"no {name} in the {corner} corner's report")
-        figures[name] = float(match.group(1))
+    for name in ("clocks", "period_ns", "registers", "clocked_registers", "setup_slack_ns", "hold_slack_ns"):
+        found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"the {corner} corner's report holds {len(found)} lines of {name}, not 1")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise FlowError(f"the {corner} corner's {name} is {found[0]}, not a number") from None
+
+    # Check the clock and its registers
     if figures["clocks"] != 1:
-        raise FlowError(f"the SDC defines {int(figures['clocks'])} clocks at the {corner} corner, not 1")
-    print(f"flow: {corner} corner, setup {figures['setup_slack_ns']:.3f} ns, hold {figures['hold_slack_ns']:.3f} ns",
-          flush=True)
+        raise FlowError(f"the SDC defines {figures['clocks']:g} clocks at the {corner} corner, not 1")
+    if figures["registers"] < 1 or figures["clocked_registers"] != figures["registers"]:
+        raise FlowError(f"the clock reaches {figures['clocked_registers']:g} of {figures['registers']:g} registers "
+                        f"at the {corner} corner")
+    warnings = re.findall(r"^Warning: There (?:is|are) \d+ .*$", output, re.MULTILINE)
+    if warnings:
+        raise FlowError(f"check_setup at the {corner} corner: {' '.join(warnings)}")
+
+    # Refuse a slack that no constrained path could give
+    period = figures["period_ns"]
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        value = figures[name]
+        if not math.isfinite(value) or abs(value) > period:
+            raise FlowError(f"the {corner} corner's {name} is {value:g}, beyond the {period:g} ns period")
     return figures["setup_slack_ns"], figures["hold_slack_ns"]
+
+
+def area_power(work):
+    """Standard-cell area and total power from the flow's final report"""
+    path = os.path.join(work, "logs", "sky130hd", DESIGN, VARIANT, "6_report.json")
+    if not os.path.isfile(path):
+        raise FlowError(f"{path} is missing")
+    with open(path) as handle:
+        data = json.load(handle)
+    figures = {}
+    for name, key, scale in (("area_um2", "finish__design__instance__area__stdcell", 1.0),
+                             ("power_uw", "finish__power__total", 1e6)):
+        if key not in data:
+            raise FlowError(f"no {key} in {path}")
+        figures[name] = float(data[key]) * scale
+    return figures
 
 
 def main():
@@ -124,6 +171,7 @@ def main():
         run_flow(flow_home, work)
         violations = route_violations(work)
         slacks = {corner: corner_slack(work, pdk_root, corner) for corner in CORNERS}
+        figures = area_power(work)
     except FlowError as error:
         sys.exit(f"flow: {error}")
 
@@ -131,6 +179,10 @@ def main():
     for corner, (setup, hold) in slacks.items():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+
+    # Power comes at the SDC's 10 MHz clock and the flow's default activity
+    print(f"area_um2 = {figures['area_um2']:.1f}")
+    print(f"power_uw = {figures['power_uw']:.2f}")
 
 
 if __name__ == "__main__":
