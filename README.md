@@ -23,7 +23,7 @@ The loop filter is CIFF with a1/a2 = Rb/Ra = 0.85, chosen by the ideal-loop swee
 | cell | contents |
 |---|---|
 | integrator1 | OTA1 (two-stage Miller, pfet_01v8_lvt pair, 0.99 pF Miller Cc sized at slow_hot, with an Rz that puts a left-half-plane zero at three times the crossover at fast_hot, resistive-sensing CMFB), Rin and Rdac of 200 kOhm in 1.41 um res_high_po, C1 of six 1 pF MIM units a side; drawn in `layout/` |
-| integrator2 | OTA2 at a quarter of OTA1's widths and currents (the CMFB tail keeps OTA1's width), R2 of 800 kOhm, 800 kOhm bleed resistors, C2 of 1.5 pF |
+| integrator2 | OTA2 at a quarter of OTA1's widths and currents (the CMFB tail and the 100 fF sensing capacitors keep OTA1's sizes), R2 of 800 kOhm, 800 kOhm bleed resistors, C2 of six 0.25 pF MIM units a side (1.48 pF); drawn in `layout/` |
 | summer | Ra = 434 kOhm and Rb = 370 kOhm a side in res_high_po strips |
 | comparator | clock buffer, StrongARM latch, NAND SR latch, DAC drive buffers, and a separate buffer for the bit pin |
 | dac | two inverters on VREF, pfet_01v8_lvt in an n-well on VREF and nfet_01v8 |
@@ -52,25 +52,25 @@ The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd,
 
 ## Results
 
-The figures below come from one CI run: `.ci/run` in a clean clone of commit 77cc8ce with an empty HOME, started on 24 December 2026, which ended SIGNOFF PASS for both configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1 and noise use integrator1 extracted from its layout (capacitance only, exact parallel copies merged by `make netlist`) with every other block as a transistor schematic, loop2's amplifier is the integrator2 schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrator1, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
+The figures below come from one CI run: `.ci/run` in a clean clone of commit d48e797 with an empty HOME, started on 24 December 2026, which ended SIGNOFF PASS for all three configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1, loop2 and noise use both integrators extracted from their layouts (capacitance only, exact parallel copies merged by `make netlist`) with every other block as a transistor schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrators, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
 
 | row | limit | tt | slow_cold | fast_hot | unit | bench | netlist |
 |---|---|---|---|---|---|---|---|
-| sine_tt | ≥ 76 | 84.73 |  |  | dB | sine | extracted integrator1 |
-| tone_gain | -0.5 to 0.5 | -0.005 | 0.003 | -0.007 | dB | tone | extracted integrator1 |
-| testmode_pos | 154 to 166 | 160 | 159 | 160 | ones of 256 | testmode | extracted integrator1 |
-| testmode_neg | 90 to 102 | 97 | 97 | 97 | ones of 256 | testmode | extracted integrator1 |
-| offset | -15 to 15 | -9.748 / 10.89 | -9.133 / 10.36 | -10.23 / 11.42 | mV | offset | extracted integrator1 |
-| model_agreement_pos | ≤ 3 | 0 | 1 | 1 | counts | testmode | extracted integrator1 |
-| model_agreement_neg | ≤ 3 | 1 | 1 | 1 | counts | testmode | extracted integrator1 |
-| sndr | ≥ 72 | 81.89 | 81.43 | 81.87 | dB | model, parameters from the extracted integrator1 | model |
-| noise | ≤ 30 | 19.27 | 19.45 | 19.31 | uVrms | noise | extracted integrator1 |
-| pm_integrator1 | ≥ 55 | 76.9 | 85.92 | 68.17 | deg | loop1 | extracted integrator1 |
-| pm_integrator1_cm | ≥ 45 | 70.16 | 72.69 | 66.56 | deg | loop1 | extracted integrator1 |
-| pm_integrator2 | ≥ 50 | 77.6 | 87.28 | 68.38 | deg | loop2 | schematic integrator2 |
-| pm_integrator2_cm | ≥ 45 | 53.7 | 51.84 | 53.91 | deg | loop2 | schematic integrator2 |
-| startup | ≤ 20 | 2.536 | 2.546 | 2.92 | us | startup | extracted integrator1 |
-| power | ≤ 400 | 237.9 |  |  | uW | power | extracted integrator1 |
+| sine_tt | ≥ 76 | 85.72 |  |  | dB | sine | extracted integrators |
+| tone_gain | -0.5 to 0.5 | -0.005 | 0.003 | -0.008 | dB | tone | extracted integrators |
+| testmode_pos | 154 to 166 | 160 | 159 | 160 | ones of 256 | testmode | extracted integrators |
+| testmode_neg | 90 to 102 | 97 | 96 | 96 | ones of 256 | testmode | extracted integrators |
+| offset | -15 to 15 | -9.438 / 10.67 | -9.465 / 10.7 | -10.3 / 11.75 | mV | offset | extracted integrators |
+| model_agreement_pos | ≤ 3 | 0 | 1 | 0 | counts | testmode | extracted integrators |
+| model_agreement_neg | ≤ 3 | 1 | 0 | 0 | counts | testmode | extracted integrators |
+| sndr | ≥ 72 | 82.12 | 82.17 | 81.89 | dB | model, parameters from the extracted integrators | model |
+| noise | ≤ 30 | 19.27 | 19.46 | 19.29 | uVrms | noise | extracted integrators |
+| pm_integrator1 | ≥ 55 | 76.82 | 85.87 | 68.09 | deg | loop1 | extracted integrators |
+| pm_integrator1_cm | ≥ 45 | 70.14 | 72.67 | 66.53 | deg | loop1 | extracted integrators |
+| pm_integrator2 | ≥ 50 | 67.44 | 74.83 | 60.27 | deg | loop2 | extracted integrators |
+| pm_integrator2_cm | ≥ 45 | 61.02 | 64.31 | 56.16 | deg | loop2 | extracted integrators |
+| startup | ≤ 20 | 2.535 | 2.537 | 2.54 | us | startup | extracted integrators |
+| power | ≤ 400 | 238 |  |  | uW | power | extracted integrators |
 | logic_bench | ≤ 0 | 0 |  |  | failures | logic | logic |
 | logic_reset | ≤ 0 | 0 |  |  | outputs | logic | logic |
 | flow_route | ≤ 0 | 0 |  |  | violations | flow | logic |
@@ -78,23 +78,29 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit 77c
 | flow_hold_slow | ≥ 0 | 0.618 |  |  | ns | flow | logic |
 | flow_setup_fast | ≥ 0 | 7.705 |  |  | ns | flow | logic |
 | flow_hold_fast | ≥ 0 | 0.1822 |  |  | ns | flow | logic |
-| startup_cm | ≤ 50 | 8.77 | 10.64 | 14.36 | mV | startup | extracted integrator1 |
-| startup_x2_swing | ≥ 0.5 | 0.85 | 0.621 | 1.48 | ratio | startup | extracted integrator1 |
-| startup_decision | ≤ 20 | 1.308 | 1.77 | 1.149 | ns | startup | extracted integrator1 |
-| sine_model_agreement | -3 to 3 | 1.54 |  |  | dB | sine | model and extracted integrator1 |
-| testmode_logic_pass_pos | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
-| testmode_logic_pass_neg | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
-| testmode_logic_done | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrator1 |
-| testmode_logic_count_pos | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrator1 |
-| testmode_logic_count_neg | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrator1 |
-| model_x1_rms | ≤ 8 | 0.077 | 2.965 | 0.33 | % | testmode | extracted integrator1 |
-| model_x2_rms | ≤ 25 | 10.52 | 4.323 | 9.948 | % | testmode | extracted integrator1 |
-| crossover_integrator1 | ≥ 8 | 11.64 | 14.96 | 9.862 | MHz | loop1 | extracted integrator1 |
-| crossover_integrator2 | ≥ 8 | 12.07 | 15.38 | 10.35 | MHz | loop2 | schematic integrator2 |
-| gain_integrator1 | ≥ 60 | 76.92 | 80 | 66.88 | dB | loop1 | extracted integrator1 |
-| gain_integrator2 | ≥ 60 | 73.21 | 76.72 | 63.24 | dB | loop2 | schematic integrator2 |
-| saturation_integrator1 | ≥ 50 | 95.86 | 80.16 | 58.08 | mV | loop1 | extracted integrator1 |
-| saturation_integrator2 | ≥ 50 | 177.2 | 141.9 | 64.03 | mV | loop2 | schematic integrator2 |
+| startup_cm | ≤ 50 | 8.85 | 10.77 | 11.6 | mV | startup | extracted integrators |
+| startup_x2_swing | ≥ 0.5 | 0.911 | 0.641 | 1.456 | ratio | startup | extracted integrators |
+| startup_decision | ≤ 20 | 1.36 | 1.896 | 1.349 | ns | startup | extracted integrators |
+| sine_model_agreement | -3 to 3 | -0.26 |  |  | dB | sine | model and extracted integrators |
+| testmode_logic_pass_pos | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrators |
+| testmode_logic_pass_neg | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrators |
+| testmode_logic_done | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrators |
+| testmode_logic_count_pos | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrators |
+| testmode_logic_count_neg | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrators |
+| model_x1_rms | ≤ 6 | 0.679 | 3.489 | 1.343 | % | testmode | extracted integrators |
+| model_x2_rms | ≤ 20 | 3.857 | 5.637 | 8.982 | % | testmode | extracted integrators |
+| replay_x1 | ≤ 1 | 0.072 | 0.282 | 0.153 | % | testmode | model and extracted integrators |
+| replay_x2 | ≤ 3 | 0.926 | 1.447 | 0.772 | % | testmode | model and extracted integrators |
+| replay_x1_tau_long | ≥ 1 | 7.23 | 5.022 | 8.032 | % | testmode | model and extracted integrators |
+| replay_x2_tau_long | ≥ 3 | 39.83 | 12.24 | 45.96 | % | testmode | model and extracted integrators |
+| sine_replay_x1 | ≤ 1 | 0.08 |  |  | % | sine | model and extracted integrators |
+| sine_replay_x2 | ≤ 3 | 0.799 |  |  | % | sine | model and extracted integrators |
+| crossover_integrator1 | ≥ 8 | 11.63 | 14.93 | 9.853 | MHz | loop1 | extracted integrators |
+| crossover_integrator2 | ≥ 8 | 9.893 | 11.98 | 8.493 | MHz | loop2 | extracted integrators |
+| gain_integrator1 | ≥ 60 | 76.92 | 80 | 66.88 | dB | loop1 | extracted integrators |
+| gain_integrator2 | ≥ 60 | 72.08 | 75.87 | 61.2 | dB | loop2 | extracted integrators |
+| saturation_integrator1 | ≥ 50 | 95.86 | 80.16 | 58.07 | mV | loop1 | extracted integrators |
+| saturation_integrator2 | ≥ 50 | 175.9 | 141.9 | 59.03 | mV | loop2 | extracted integrators |
 | bias_pin | ≥ 0.4 | 1.108 | 0.7599 | 1.501 | V | bias | schematic |
 | dac_switch_high | ≤ 2000 | 665.2 | 898.6 | 594.9 | ohm | dac | schematic |
 | dac_switch_low | ≤ 2000 | 635.3 | 641.3 | 680.7 | ohm | dac | schematic |
@@ -107,22 +113,38 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit 77c
 | teststring_leakage | ≤ 10 | 0.002434 | 0.0018 | 0.6996 | nA | teststring | schematic |
 | teststring_off_current | ≤ 100 | 0.01103 | 0.004508 | 2.289 | nA | teststring | schematic |
 
-The sine bench at tt also printed HD2 at -97.99 dBc and HD3 at -91.54 dBc, from the mean spectrum of its four records (`doc/spectrum.png`, drawn from this run's records by `make spectrum-png`). HD3 stands 2 to 4 dB above its neighbouring bins (-93.5 and -95.7 dBc), so it is close to the shaped-noise floor of four records. The model on the same records reads -96.1 dBc at that bin.
+The sine bench at tt also printed HD2 at -97.30 dBc and HD3 at -93.39 dBc, from the mean spectrum of its four records (`doc/spectrum.png`, drawn from this run's records by `make spectrum-png`). HD3 stands 2.6 to 3.5 dB above its neighbouring bins (-96.9 and -96.0 dBc), so it is close to the shaped-noise floor of four records. The model, which takes each edge's comparator and DAC delays apart, printed -97.15 and -97.40 dBc on the same four inputs. The replay rows drive the model's loop filter with the transistors' own bits, with its state set onto theirs every 16 clocks, and compare x1 and x2 clock by clock. replay_x1_tau_long and replay_x2_tau_long replay a copy of the parameters with tau_in and tau_dac 5% long, which the replay rows must tell apart from the measured ones.
 
-## integrator1 as drawn
+## The drawn integrators
 
-integrator1 signed off on its own (`signoff/integrator1.toml`, kind analog) in the same run, with zero DRC errors in KLayout and Magic, an LVS match in netgen and its rows met:
+Both integrators signed off on their own (`signoff/integrator1.toml` and `signoff/integrator2.toml`, kind analog) in the same run, with zero DRC errors in KLayout and Magic, an LVS match in netgen and their rows met:
 
-| figure | tt | slow_cold | fast_hot | unit |
-|---|---|---|---|---|
-| pm_integrator1 (at least 55) | 76.9 | 85.92 | 68.17 | deg |
-| balance_large, pairs over 50 fF (at most 3) | 0.286 | | | % |
-| balance_small, pairs of 50 fF or less (at most 1) | 0.086 | | | fF |
-| balance_coupling, third-net couplings (at most 1) | 0.502 | | | of the allowance |
+| figure | integrator1 | integrator2 | unit |
+|---|---|---|---|
+| area | 34,887 | 26,213 | um2 |
+| extracted wiring capacitance | 1,792 | 951 | fF |
+| phase margin at tt, slow_cold, fast_hot (at least 55 and 50) | 76.82, 85.87, 68.09 | 67.44, 74.83, 60.27 | deg |
+| balance_large, pairs over 50 fF (at most 3) | 0.286 | 0.206 | % |
+| balance_small, pairs of 50 fF or less (at most 1) | 0.086 | 0.282 | fF |
+| balance_coupling, third-net couplings (at most 1) | 0.502 | 0.827 | of the allowance |
 
 The balance bench (`benches/balance.py`) reads the capacitors of the netlist that sign-off simulates and prints, for each differential pair, both totals, their difference in fF and in %, and the worst coupling to a third net against its twin's. The capacitance figures hold at every corner, because the extraction has one set of capacitors.
 
-The cell was redrawn as a mirror about its vertical axis, with a p+ guard ring round the input pair, C1 beside the pair, folded resistor strips and the resistor arrays ordered for matching. At the same time, OTA1's Miller zero resistor went from 6.1 to 8.9 kOhm and its Miller capacitor from 0.91 to 0.99 pF, to raise the phase margin at fast_hot (`doc/design_notes.md`), and OTA2 followed through the scaling by four. The table gives the CI run of commit ef1a32f (before) against this run (after):
+integrator2 is drawn by the same procedures (`layout/draw.tcl`) from its own floorplan (`layout/integrator2.tcl`). C2 is six 0.25 pF units a side, in a cross-coupled quad of three-unit groups beside the input pair, and the sensing resistors are eight 250 kOhm segments a side, because a folded 500 kOhm segment would be wider than the cell. The sensing capacitors keep integrator1's 100 fF instead of a quarter of it. With 25 fF, the 30 fF of wiring on vcms made a lag network whose pole and zero straddled the CMFB crossover, and the extracted CMFB margin fell to 33.9 degrees at fast_hot (`doc/design_notes.md`). loop2's figures on the integrator2 schematic in the CI run of commit 77cc8ce (before) against its extraction in this run (after):
+
+| figure | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| pm_integrator2 (at least 50) | 77.6 / 67.44 | 87.28 / 74.83 | 68.38 / 60.27 | deg |
+| pm_integrator2_cm (at least 45) | 53.7 / 61.02 | 51.84 / 64.31 | 53.91 / 56.16 | deg |
+| crossover_integrator2 (at least 8) | 12.07 / 9.893 | 15.38 / 11.98 | 10.35 / 8.493 | MHz |
+| gain_integrator2 (at least 60) | 73.21 / 72.08 | 76.72 / 75.87 | 63.24 / 61.2 | dB |
+| saturation_integrator2 (at least 50) | 177.2 / 175.9 | 141.9 / 141.9 | 64.03 / 59.03 | mV |
+
+The differential margin and the crossover fell with the extracted wiring on dp, dn and the outputs and with the larger sensing capacitors, which load the outputs. The crossover keeps 0.49 MHz of margin at fast_hot. The whole-modulator figures moved little. sine_tt went from 84.73 to 85.72 dB, a change of the size that any new set of bits gives four short records (`doc/design_notes.md`, second harmonic), and the model's sndr from 81.43 to 81.89 dB at its worst corner.
+
+## integrator1's redraw
+
+integrator1 was redrawn as a mirror about its vertical axis, with a p+ guard ring round the input pair, C1 beside the pair, folded resistor strips and the resistor arrays ordered for matching. At the same time, OTA1's Miller zero resistor went from 6.1 to 8.9 kOhm and its Miller capacitor from 0.91 to 0.99 pF, to raise the phase margin at fast_hot (`doc/design_notes.md`), and OTA2 followed through the scaling by four. The table gives the CI run of commit ef1a32f (before) against the CI run of commit 77cc8ce (after), both with the integrator2 schematic:
 
 | figure | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -156,15 +178,18 @@ Each planted fault was caught in that run:
 
 | fault | patch | row that fails |
 |---|---|---|
-| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing (ratio 0.077, 0.052 and 0.434 at tt, slow_cold and fast_hot) |
+| ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing (ratio 0.105, 0.070 and 0.412 at tt, slow_cold and fast_hot) |
 | ib2_open_pass | the same | testmode_logic_pass_pos (pass read 0 at every corner) |
 | rin_contact | the via1 at the left-end joints of the p resistor chains left out of the layout script | lvs (integrator1) |
-| c2_unscaled | C2 drawn as C1's six 1 pF units, so tau2 is four times too long | sndr |
-| testcount_no_restart | the test logic restarts only when test_en rises | logic_bench |
+| x2n_via | the x2n link across integrator2 started on the x2p trunk, so it has no via to its own | lvs (integrator2) |
+| c2_unscaled | C2 drawn and netlisted as C1's six 1 pF units, in the schematic and the floorplan, so tau2 is four times too long | sndr (68.45, 68.01 and 70.66 dB at tt, slow_cold and fast_hot) |
+| testcount_no_restart | the test logic restarts only when test_en rises | logic_bench (19 failures) |
+
+c2_unscaled is built through `make netlist`, so every bench simulates the patched cell's extraction. The patched cell passes DRC and LVS, as a real slip would: `signoff run signoff/integrator2.toml --only drc,lvs` on a patched copy of commit 59d1275 passed both.
 
 ## CI time
 
-The CI run took 22 minutes on this machine's 8 cores and 115 minutes of CPU, against 106 minutes and 582 minutes of CPU before the merged extraction. The setup (packages, gm/ID tables, sizes, layout, merged netlist, model and `make test`) took 2.0 minutes, and integrator1's sign-off 0.6 minutes beside natdsm's. natdsm's rows took 15.4 minutes and its planted faults 4.6 minutes after them. The critical path is natdsm's: the four sine records at tt, 15.3 minutes each on one thread, then the faults, of which ib2_open_pass's three testmode runs are the longest.
+The CI run took 30.6 minutes on this machine's 8 cores and 161 minutes of CPU. The setup (packages, gm/ID tables, sizes, both layouts, merged netlists, model and `make test`) took 2.4 minutes, and each integrator's sign-off about a minute beside natdsm's. natdsm's rows took 21.8 minutes and its planted faults 6.4 minutes after them. The critical path is natdsm's four sine records at tt, 21.5 minutes each on one thread, against 15.3 minutes with the integrator2 schematic, because the extracted cell adds its wiring nodes and capacitors to every time step.
 
 ## Test mode
 

@@ -4,7 +4,7 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
 
 ## Features
 
-- 81.4 dB SNDR or more at -6 dBFS in 10 kHz on the real-number model with the .noise floor estimate, at every corner
+- 81.9 dB SNDR or more at -6 dBFS in 10 kHz on the real-number model with the .noise floor estimate, at every corner
 - 19.5 uVrms or less input-referred noise from 20 Hz to 10 kHz (.noise estimate, extracted first integrator, 125 C)
 - 238 uW from supply and reference at 1.8 V and 27 C
 - 1.62 to 1.98 V supply, -40 to 125 C
@@ -57,34 +57,35 @@ The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (
 
 ## Electrical characteristics
 
-All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit 77cc8ce, started 24 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from the extracted integrator1 (exact parallel copies merged) with every other block as a schematic, except where the source says schematic.
+All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit d48e797, started 24 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from both integrators extracted from their layouts (exact parallel copies merged) with every other block as a schematic, except where the source says schematic.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS 976.6 Hz (25 cycles in 2^16 clocks), 10 kHz band, with the .noise floor estimate | 81.43 | 81.89 | 81.89 | dB | model |
-| SQNDR | -6 dBFS 1 kHz, 10 kHz band, noiseless devices, four records | | 84.73 | | dB | extracted, tt only |
-| HD2, HD3 | the same four records, mean spectrum | | -97.99, -91.54 | | dBc | extracted, tt only |
-| model SQNDR less transistor SQNDR | the same four records | | 1.54 | | dB | model and extracted |
-| gain at 10 kHz | -6 dBFS | -0.007 | -0.005 | 0.003 | dB | extracted |
-| input-referred noise | 20 Hz to 10 kHz, 125 C, .noise estimate | 19.27 | 19.27 | 19.45 | uVrms | extracted |
-| offset, mean ± 3 sigma | untrimmed, 20 mismatch samples a corner | -10.23 | | 11.42 | mV | extracted |
-| power, supply and reference | normal mode, 1.8 V, 27 C | | 237.9 | | uW | extracted |
-| start-up | supply ramp to settled common modes and a toggling bitstream | 2.54 | 2.54 | 2.92 | us | extracted |
+| SNDR | -6 dBFS 976.6 Hz (25 cycles in 2^16 clocks), 10 kHz band, with the .noise floor estimate | 81.89 | 82.12 | 82.17 | dB | model |
+| SQNDR | -6 dBFS 1 kHz, 10 kHz band, noiseless devices, four records | | 85.72 | | dB | extracted, tt only |
+| HD2, HD3 | the same four records, mean spectrum | | -97.30, -93.39 | | dBc | extracted, tt only |
+| model SQNDR less transistor SQNDR | the same four inputs | | -0.26 | | dB | model and extracted |
+| gain at 10 kHz | -6 dBFS | -0.008 | -0.005 | 0.003 | dB | extracted |
+| input-referred noise | 20 Hz to 10 kHz, 125 C, .noise estimate | 19.27 | 19.27 | 19.46 | uVrms | extracted |
+| offset, mean ± 3 sigma | untrimmed, 20 mismatch samples a corner | -10.30 | | 11.75 | mV | extracted |
+| power, supply and reference | normal mode, 1.8 V, 27 C | | 238.0 | | uW | extracted |
+| start-up | supply ramp to settled common modes and a toggling bitstream | 2.54 | 2.54 | 2.54 | us | extracted |
 | test-mode count, +1/4 full scale | | 159 | 160 | 160 | ones of 256 | extracted |
-| test-mode count, -1/4 full scale | | 97 | 97 | 97 | ones of 256 | extracted |
-| model count less transistor count | either polarity | 0 | 1 | 1 | counts | model and extracted |
+| test-mode count, -1/4 full scale | | 96 | 97 | 97 | ones of 256 | extracted |
+| model count less transistor count | either polarity | 0 | 0 | 1 | counts | model and extracted |
 | pass from the test logic | both polarities | 1 | 1 | 1 | | extracted with the logic through d_cosim |
 | test tap level, differential | each pin loaded by Rin into VCMI, either polarity | 221.90 | 222.03 | 222.03 | mV | schematic |
 | test tap common mode | | 451.11 | 451.40 | 451.89 | mV | schematic |
 | input pin leakage in normal mode | pins swept 0 to 0.9 V | | 0.0024 | 0.70 | nA | schematic |
 | string current in normal mode | | | 0.011 | 2.29 | nA | schematic |
-| OTA1 phase margin | with its R, C and summer load | 68.17 | 76.90 | 85.92 | deg | extracted |
-| OTA1 CMFB phase margin | | 66.56 | 70.16 | 72.69 | deg | extracted |
-| OTA1 loop crossover | | 9.86 | 11.64 | 14.96 | MHz | extracted |
+| OTA1 phase margin | with its R, C and summer load | 68.09 | 76.82 | 85.87 | deg | extracted |
+| OTA1 CMFB phase margin | | 66.53 | 70.14 | 72.67 | deg | extracted |
+| OTA1 loop crossover | | 9.85 | 11.63 | 14.93 | MHz | extracted |
 | OTA1 DC gain | | 66.88 | 76.92 | 80.00 | dB | extracted |
-| OTA2 phase margin | | 68.38 | 77.60 | 87.28 | deg | schematic |
-| OTA2 CMFB phase margin | | 51.84 | 53.70 | 53.91 | deg | schematic |
-| OTA2 DC gain | | 63.24 | 73.21 | 76.72 | dB | schematic |
+| OTA2 phase margin | | 60.27 | 67.44 | 74.83 | deg | extracted |
+| OTA2 CMFB phase margin | | 56.16 | 61.02 | 64.31 | deg | extracted |
+| OTA2 loop crossover | | 8.49 | 9.89 | 11.98 | MHz | extracted |
+| OTA2 DC gain | | 61.20 | 72.08 | 75.87 | dB | extracted |
 | comparator delay | | 0.90 | 1.10 | 1.67 | ns | schematic |
 | comparator regeneration time constant | | 50.2 | 52.3 | 60.4 | ps | schematic |
 | DAC switch on-resistance | high and low side | 594.9 | 665.2 | 898.6 | Ohm | schematic |
@@ -109,7 +110,7 @@ Note that the second-integrator check has no margin. In the model sweep at the m
 
 ## Model parameters
 
-The real-number model (`model/natdsm_model.sv`) takes these parameters from block runs at each corner, made by `natdsm/params.py` through the blocks' ports with integrator1 extracted from its layout. The figures below are the testmode bench's parameter files in the CI run named under Electrical characteristics. Voltages are differential, and the noise density is a .noise estimate at the corner's own temperature.
+The real-number model (`model/natdsm_model.sv`) takes these parameters from block runs at each corner, made by `natdsm/params.py` through the blocks' ports with both integrators extracted from their layouts. The figures below are the testmode bench's parameter files in the CI run named under Electrical characteristics. Voltages are differential, and the noise density is a .noise estimate at the corner's own temperature. lag1_s and lag2_s are each integrator's excess phase at 1 MHz taken as a delay, where the model places its pole, and the comparator's delay and the DAC's are given for each edge of the bit.
 
 | parameter | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
@@ -119,36 +120,38 @@ The real-number model (`model/natdsm_model.sv`) takes these parameters from bloc
 | r_dac_ohm | 200.8 | 220.4 | 183 | kOhm |
 | tau_in_s | 1.285 | 1.57 | 1.047 | us |
 | tau_dac_s | 1.285 | 1.57 | 1.047 | us |
-| tau2_s | 1.223 | 1.463 | 1.018 | us |
-| gain1 | 7011 | 9998 | 2208 | V/V |
-| gain2 | 4574 | 6857 | 1452 | V/V |
-| crossover1_hz | 11.64 | 14.96 | 9.862 | MHz |
-| crossover2_hz | 12.07 | 15.37 | 10.35 | MHz |
-| swing1_v | 0.6694 | 0.5212 | 0.7223 | V |
-| swing2_v | 0.6764 | 0.5371 | 0.7254 | V |
+| tau2_s | 1.275 | 1.532 | 1.058 | us |
+| gain1 | 7016 | 10006 | 2209 | V/V |
+| gain2 | 4017 | 6218 | 1148 | V/V |
+| lag1_s | 19.23 | 19.21 | 19.8 | ns |
+| lag2_s | 20.12 | 20.19 | 20.39 | ns |
+| swing1_v | 0.6697 | 0.5215 | 0.7225 | V |
+| swing2_v | 0.6776 | 0.5319 | 0.727 | V |
 | summer_x1_weight | 0.4604 | 0.4604 | 0.4604 |  |
 | summer_x2_weight | 0.5396 | 0.5396 | 0.5396 |  |
 | summer_tau_s | 5.5 | 6.493 | 4.783 | ns |
 | cmp_offset_v | -0.5841 | 0.4251 | -1.144 | uV |
-| cmp_delay0_s | 0.7599 | 1.312 | 0.5629 | ns |
+| cmp_delay0_rise_s | 0.7709 | 1.316 | 0.5843 | ns |
+| cmp_delay0_fall_s | 0.7489 | 1.307 | 0.5416 | ns |
 | cmp_tau_regen_s | 52.7 | 59.69 | 51.33 | ps |
 | dac_ron_high_ohm | 665.2 | 898.5 | 594.9 | Ohm |
 | dac_ron_low_ohm | 635.3 | 641.3 | 680.7 | Ohm |
-| dac_delay_s | 162.4 | 248.1 | 126.4 | ps |
+| dac_delay_rise_s | 150.8 | 245.5 | 102.6 | ps |
+| dac_delay_fall_s | 172.1 | 250.2 | 146.3 | ps |
 | tap_pos_v | 0.2243 | 0.2244 | 0.224 | V |
 | tap_neg_v | -0.2243 | -0.2244 | -0.224 | V |
 | tap_source_ohm | 2.024 | 2.257 | 1.858 | kOhm |
-| noise_density_v_rthz | 168 | 146.1 | 193.3 | nV/sqrt(Hz) |
+| noise_density_v_rthz | 168 | 146.1 | 193.1 | nV/sqrt(Hz) |
 
 ## Plots
 
 ![Spectrum](spectrum.png)
 
-The spectrum is the mean of the sine bench's four transistor records at tt (-6 dBFS 1 kHz, 5,120 clocks each, Hann window), with integrator1 extracted and the other blocks schematic, from the sine bench at tt in the CI run named under Electrical characteristics, drawn by `design/plot_spectrum.py` (`make spectrum-png`). Devices are silent in transient, so it shows quantization noise and distortion only.
+The spectrum is the mean of the sine bench's four transistor records at tt (-6 dBFS 1 kHz, 5,120 clocks each, Hann window), with both integrators extracted and the other blocks schematic, from the sine bench at tt in the CI run named under Electrical characteristics, drawn by `design/plot_spectrum.py` (`make spectrum-png`). Devices are silent in transient, so it shows quantization noise and distortion only.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
-SNDR and SQNR against input amplitude are from the model with the parameters measured at tt, the corner with the lowest model SNDR, drawn by `design/plot_sndr.py` (`make sndr-plot`). The loop overloads above -4 dBFS.
+SNDR and SQNR against input amplitude are from the model with the parameters that the model bench measured at fast_hot, the corner with the lowest model SNDR, in the CI run named under Electrical characteristics, drawn by `design/plot_sndr.py` (`make sndr-plot`). Its -6 dBFS point (0.451 V) reads 81.4 dB against the model bench's 81.89 dB at 0.45 V, because a slightly different input gives the one record different bits. SNDR peaks at 83.0 dB at -5 dBFS, the SQNR falls from -2 dBFS, and the loop overloads at 0 dBFS.
 
 ![Input noise density](noise_density.png)
 
@@ -157,3 +160,7 @@ The input-referred noise density is a .noise estimate on the extracted integrato
 ![integrator1 layout](integrator1_layout.png)
 
 integrator1 is 183.2 by 190.4 um (34,887 um2), drawn as a mirror about its vertical axis: the half circuit driven from vgp on the left and its twin on the right, C1 in a 2 x 3 array on each side of the input pair, the input pair inside a p+ guard ring, and the folded Rin/Rdac and sensing arrays across the bottom and top. It is drawn by `layout/integrator1.tcl` with the kit's device generators, and the plot by `layout/plot.py` (`make layout-png`).
+
+![integrator2 layout](integrator2_layout.png)
+
+integrator2 is 139.6 by 187.8 um (26,213 um2), drawn by the same procedures from its own floorplan (`layout/integrator2.tcl`): a mirror about its vertical axis, the input pair in two crossed rows inside a p+ guard ring, C2 as a cross-coupled quad of three 0.25 pF units a side beside the pair, R2 and the bleed resistors interdigitated across the bottom, and the sensing chains interleaved across the top.

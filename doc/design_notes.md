@@ -159,6 +159,10 @@ With 25 fF, vcms forms a lag network with the sensing resistors whose pole and z
 
 ## Model and test logic
 
+**Logic bench no longer built.** The replay gave the model five new inputs (replay, replay_bit, sync, sync_x1, sync_x2), and the logic bench's top, which connects the model with `.*`, found no signals of those names, so Verilator refused it and logic_bench failed in the CI run of commit cd1e7f7. The bench now ties them low by name.
+
+**testmode crashed after x1 and x2 came from the replay's sampling.** When testmode took its x1 and x2 from `replay.sampled`, the replay function kept a local named clocks for its clock count, which shadowed the sampled record, and the bench stopped with a TypeError at every corner in the CI run of commit 4dbfd8b. Only the transistor figures had been compared with the old code, on a stored slow_cold record. The sampled record now has its own name, and the whole post-processing was rerun on that record with the same figures as before.
+
 **Verilator build time.** The model advances each sub-step by one matrix exponential of the loop, and with Verilator's default loop unrolling the build took 6.5 to 7.7 minutes. `--unroll-count 1` (and `--unroll-stmts 1` for the logic bench) keeps the loops rolled, and the build takes 13 to 35 s.
 
 **Noise spectrum of one point.** The noise bench's `noise ... dec 50 20 10k 1000` kept a single point in its spectrum plot, because ngspice stores only the last point when a points-per-summary value is given. The spectrum run now leaves it out. inoise_uvrms was unchanged (19.246 uVrms at tt, 125 C, .noise estimate on the extracted integrator1).
