@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -15,11 +16,38 @@ ROOT = testlogic.ROOT
 DESIGN_PARAMS = os.path.join(ROOT, "tests", "cases", "model_typical.txt")
 RESET_BENCH = os.path.join(ROOT, "benches", "logic", "reset_tb.sv")
 
-# Clocks from a pin change to done, and the latest clock by which a change must clear done
-TO_DONE = 289
-CLEAR_WITHIN = 4
-ENABLE_LINE = 20
-RANDOM_RESET_SEEDS = range(1, 9)
+# A pin line reaches the logic two edges later; the start edge then judges edges 1 to SPAN after it
+SEEN = 2
+SPAN = testlogic.WAIT + testlogic.LENGTH - 1
+ENTRY = 20
+START = ENTRY + SEEN
+IDEAL = {0: 160, 1: 96}
+TAIL = 12
+
+# Phases of the judged span that the scripted runs and pin moves aim at
+RUN_PHASES = (1, 2, 3, 29, 30, 31, 32, 33, 283, 284, 285)
+MOVE_PHASES = (1, 2, 3, 29, 30, 31, 32, 33, 150, 286, 287, 288)
+PULSE_PHASES = (2, 32, 287, 288)
+BOTH_PHASES = (2, 287, 288)
+DROP_CLOCKS = 10
+
+RANDOM_RESET_SEEDS = range(1, 33)
+WORKERS = 3
+
+
+@dataclass
+class Case:
+    name: str
+    reset: np.ndarray
+    enable: np.ndarray
+    negative: np.ndarray
+    bits: np.ndarray = None
+    level: np.ndarray = None
+    params: str = DESIGN_PARAMS
+    seed: int = 1
+    random_start: bool = False
+    rises: list = None
+    verdicts: dict = field(default_factory=dict)
 
 
 class Bench:
@@ -41,57 +69,166 @@ def balanced(ones, length):
     return ((index + 1) * ones // length - index * ones // length).astype(int)
 
 
-def scripted_span(count, negative, with_runs):
-    """The 287 judged bits of a scripted polarity: a window of count ones, preceded by its own tail"""
+def alternating(clocks):
+    return np.arange(clocks) % 2
+
+
+def judged_bits(count, negative, planted=()):
+    """The SPAN judged bits (index 0 is phase 1): count ones in the window, and majority runs only where planted
+
+    planted holds (first phase, length) of each run of the majority bit; each is flanked by the
+    minority bit inside the span.
+    """
     majority = 1 - negative
-    if with_runs:
-        head = np.array([majority] * 3 + [1 - majority])
-        window = np.concatenate([head, balanced(count - int(head.sum()), testlogic.LENGTH - head.size)])
-    else:
-        window = balanced(count, testlogic.LENGTH)
-    span = np.concatenate([window[-(testlogic.WAIT - 1):], window])
-    return span, testlogic.majority_runs(span, majority)
+    fixed = {}
+    for first, length in planted:
+        for phase in range(first, first + length):
+            fixed[phase] = majority
+        for phase in (first - 1, first + length):
+            if 1 <= phase <= SPAN:
+                fixed.setdefault(phase, 1 - majority)
+    wait = [phase for phase in range(1, testlogic.WAIT) if phase not in fixed]
+    window = [phase for phase in range(testlogic.WAIT, SPAN + 1) if phase not in fixed]
+    needed = count - sum(value for phase, value in fixed.items() if phase >= testlogic.WAIT)
+    wanted = sum(1 for first, length in planted if length >= 3)
+
+    # Try each shift of the even patterns until no run of three appears by chance
+    for shift in range(8):
+        bits = np.zeros(SPAN + 1, dtype=int)
+        for phase, value in fixed.items():
+            bits[phase] = value
+        bits[wait] = np.roll(balanced(round(len(wait) * count / testlogic.LENGTH), len(wait)), shift)
+        bits[window] = np.roll(balanced(needed, len(window)), shift)
+        span = bits[1:]
+        if span[-testlogic.LENGTH:].sum() == count and testlogic.majority_runs(span, majority) == wanted:
+            return span
+    raise MeasurementError(f"no pattern of {count} ones holds exactly the runs {list(planted)}")
 
 
-def stimulus_for(path, total, enable_at, negative_at=(), drop=None, first_negative=0, bits=None, level=None):
-    """Pins a clock: test_en from enable_at (low over drop), test_neg toggled at each clock in negative_at"""
-    clock = np.arange(total)
-    enable = clock >= enable_at
-    if drop is not None:
-        enable &= ~((clock >= drop[0]) & (clock < drop[1]))
-    negative = np.full(total, first_negative)
-    for change in negative_at:
-        negative = np.where(clock >= change, 1 - negative, negative)
-    testlogic.write_stimulus(path, enable.astype(int), negative.astype(int), level, bits)
-    return negative
+def entry_pins(clocks, negative, enable_at=ENTRY):
+    """rst_n low through power-up, test_en high from enable_at, test_neg fixed"""
+    reset = testlogic.power_up_reset(clocks)
+    enable = (np.arange(clocks) >= enable_at).astype(int)
+    return reset, enable, np.full(clocks, negative, dtype=int)
 
 
-def done_rises(columns):
-    done = columns["done"]
-    return [int(index) + 1 for index in np.nonzero((done[1:] == 1) & (done[:-1] == 0))[0]]
+def scripted_case(name, count, negative, planted=(), before=None, after=None):
+    """One polarity of scripted bits around the judged span, with its intended verdict"""
+    clocks = START + SPAN + TAIL
+    bits = alternating(clocks)
+    bits[START + 1:START + SPAN + 1] = judged_bits(count, negative, planted)
+    if before is not None:
+        bits[START + 1 - len(before):START + 1] = before
+    if after is not None:
+        bits[START + SPAN + 1:START + SPAN + 1 + len(after)] = after
+    reset, enable, negatives = entry_pins(clocks, negative)
+    return Case(name, reset, enable, negatives, bits=bits, rises=[START + SPAN])
 
 
-def scripted_cases(bench, executable):
-    """Counts at each window edge from a scripted bit source, and the second-integrator check"""
-    cases = [(0, 153, True, 0), (0, 154, True, 1), (0, 166, True, 1), (0, 167, True, 0),
-             (1, 89, True, 0), (1, 90, True, 1), (1, 102, True, 1), (1, 103, True, 0),
-             (0, 160, False, 0), (1, 96, False, 0)]
-    for negative, count, with_runs, expected in cases:
-        name = f"scripted test_neg={negative} count {count}{'' if with_runs else ' without runs'}"
-        span, runs = scripted_span(count, negative, with_runs)
-        total = ENABLE_LINE + TO_DONE + 20
-        bits = np.tile([1, 0], total // 2 + 1)[:total]
-        first = ENABLE_LINE + 3
-        bits[first:first + span.size] = span
-        stimulus = os.path.join(bench.folder, f"scripted_{negative}_{count}_{int(with_runs)}.txt")
-        stimulus_for(stimulus, total, ENABLE_LINE, first_negative=negative, bits=bits)
-        columns = testlogic.run(executable, stimulus, stimulus.replace(".txt", ".out"), params=DESIGN_PARAMS)
-        rises = done_rises(columns)
-        end = ENABLE_LINE + TO_DONE
-        ok = (rises == [end] and columns["count"][end] == count and columns["pass"][end] == expected
-              and (runs > 0) == with_runs)
-        bench.check(name, ok, f"done at {rises}, expected [{end}]; count {columns['count'][end]}; "
-                              f"pass {columns['pass'][end]}, expected {expected}; {runs} runs of three")
+def window_cases():
+    """Counts at each window edge, with a run of three and without"""
+    cases = []
+    for negative, count, with_run, passed in ((0, 153, True, 0), (0, 154, True, 1), (0, 166, True, 1),
+                                              (0, 167, True, 0), (1, 89, True, 0), (1, 90, True, 1),
+                                              (1, 102, True, 1), (1, 103, True, 0), (0, 160, False, 1),
+                                              (1, 96, False, 1)):
+        planted = [(100, 3)] if with_run else []
+        case = scripted_case(f"window test_neg={negative} count {count}{'' if with_run else ' without runs'}",
+                             count, negative, planted)
+        case.verdicts = {START + SPAN: {"count": count, "pass": passed, "shaped": int(with_run)}}
+        cases.append(case)
+    return cases
+
+
+def run_cases():
+    """One run of the majority bit at each end of the judged span and across the wait's end"""
+    cases = []
+    for negative in (0, 1):
+        majority = 1 - negative
+        count = IDEAL[negative]
+        shapes = [(f"run of three at phases {first} to {first + 2}", [(first, 3)], None, None, 1)
+                  for first in RUN_PHASES]
+        shapes += [("run of four at phases 30 to 33", [(30, 4)], None, None, 1),
+                   ("no run", [], None, None, 0),
+                   ("run of five cut to two by the start", [(1, 2)], [majority] * 3, None, 0),
+                   ("run of four cut to two by the last clock", [(286, 2)], None, [majority] * 2, 0)]
+        for label, planted, before, after, shaped in shapes:
+            case = scripted_case(f"test_neg={negative} {label}", count, negative, planted, before, after)
+            case.verdicts = {START + SPAN: {"count": count, "pass": 1, "shaped": shaped}}
+            cases.append(case)
+    return cases
+
+
+def random_bits(negative, seed):
+    """Bits at the ones density of each line's polarity, seeded"""
+    rng = np.random.default_rng(seed)
+    density = np.where(np.asarray(negative) == 1, 3 / 8, 5 / 8)
+    return (rng.random(density.size) < density).astype(int)
+
+
+def move_case(name, negative, phase, changes, restart_after, seed):
+    """A pin move that the logic sees at phase of the count begun at START
+
+    changes maps a pin to (first line offset, last line offset, value) relative to the line that
+    the logic sees at phase; restart_after is the clocks from that phase to the new start, or None.
+    """
+    line = START + phase - SEEN
+    clocks = START + phase + DROP_CLOCKS + SPAN + TAIL
+    pins = dict(zip(("reset", "enable", "negative"), entry_pins(clocks, negative)))
+    for pin, (first, last, value) in changes.items():
+        values = pins[pin]
+        values[line + first:clocks if last is None else line + last + 1] = value
+    rises = [START + SPAN] if phase > SPAN else []
+    if restart_after is not None:
+        rises.append(START + phase + restart_after + SPAN)
+    return Case(name, pins["reset"], pins["enable"], pins["negative"], bits=random_bits(pins["negative"], seed),
+                rises=rises)
+
+
+def move_cases():
+    """Pins moved in the wait, on the last clock and one after; one-clock pulses; both pins on one clock"""
+    cases = []
+    seed = 100
+    for negative in (0, 1):
+        other = 1 - negative
+        groups = [(MOVE_PHASES, "test_neg changed", {"negative": (0, None, other)}, 0),
+                  (MOVE_PHASES, f"test_en low for {DROP_CLOCKS} clocks",
+                   {"enable": (0, DROP_CLOCKS - 1, 0)}, DROP_CLOCKS),
+                  (PULSE_PHASES, "one-clock test_neg pulse", {"negative": (0, 0, other)}, 1),
+                  (PULSE_PHASES, "one-clock test_en low pulse", {"enable": (0, 0, 0)}, 1),
+                  (BOTH_PHASES, f"test_en low for {DROP_CLOCKS} clocks and test_neg changed on one clock",
+                   {"enable": (0, DROP_CLOCKS - 1, 0), "negative": (0, None, other)}, DROP_CLOCKS),
+                  (BOTH_PHASES, "one-clock test_en low pulse and test_neg changed on one clock",
+                   {"enable": (0, 0, 0), "negative": (0, None, other)}, 1)]
+        for phases, label, changes, restart_after in groups:
+            for phase in phases:
+                seed += 1
+                cases.append(move_case(f"test_neg={negative} {label} at phase {phase}", negative, phase, changes,
+                                       restart_after, seed))
+
+        # rst_n acts on the edge of its own line, so the pulse's line is moved SEEN later
+        for phase in PULSE_PHASES:
+            seed += 1
+            cases.append(move_case(f"test_neg={negative} one-clock rst_n pulse at phase {phase}", negative, phase,
+                                   {"reset": (SEEN, SEEN, 0)}, SEEN + 1, seed))
+
+        # test_en and test_neg moving together on entry
+        clocks = START + SPAN + TAIL
+        reset, enable, negatives = entry_pins(clocks, negative)
+        negatives[:ENTRY] = other
+        seed += 1
+        cases.append(Case(f"test_neg={negative} test_en raised and test_neg changed on one clock", reset, enable,
+                          negatives, bits=random_bits(negatives, seed), rises=[START + SPAN]))
+
+        # One-clock test_en pulse from idle, then a whole polarity
+        entry = ENTRY + 30
+        clocks = entry + SEEN + SPAN + TAIL
+        reset, enable, negatives = entry_pins(clocks, negative, entry)
+        enable[ENTRY] = 1
+        seed += 1
+        cases.append(Case(f"test_neg={negative} one-clock test_en pulse from idle", reset, enable, negatives,
+                          bits=random_bits(negatives, seed), rises=[entry + SEEN + SPAN]))
+    return cases
 
 
 def model_params(folder, name, tau2_scale):
@@ -104,156 +241,206 @@ def model_params(folder, name, tau2_scale):
     return path
 
 
-def entry_drive(seed, total, enable_at):
+def entry_drive(seed, clocks, enable_at):
     """A seeded random drive before test mode, so that each seed enters from another state"""
     rng = np.random.default_rng(seed)
-    level = np.zeros(total)
+    level = np.zeros(clocks)
     level[:enable_at - 4] = np.repeat(rng.uniform(-0.7, 0.7, enable_at), 4)[:enable_at - 4]
     return level
 
 
-def judge_polarity(columns, end, negative):
-    """Count, pass and runs of a finished polarity, with the count checked against the bits"""
-    span = columns["bit"][end - (testlogic.WAIT + testlogic.LENGTH - 2):end + 1]
-    count = int(columns["count"][end])
-    if count != int(span[-testlogic.LENGTH:].sum()):
-        raise MeasurementError(f"count {count} differs from the {int(span[-testlogic.LENGTH:].sum())} ones of the window")
-    runs = testlogic.majority_runs(span, 1 - negative)
-    low, high = testlogic.WINDOWS[negative]
-    return count, int(columns["pass"][end]), runs, low <= count <= high
+def model_cases(folder):
+    """Both polarities on the model with a working, a dead and a half-gain second integrator
 
-
-def model_cases(bench, executable, dead, half):
-    """Both polarities with the model, with a working, a dead and a half-gain second integrator"""
-    seeds = (1, 2, 3)
-    for kind, path, expected in (("good", DESIGN_PARAMS, 1), ("dead x2", dead, 0), ("half-gain x2", half, 0)):
-        for seed in seeds:
-            enable_at = 40
-            change = enable_at + 300
-            total = change + TO_DONE + 10
-            stimulus = os.path.join(bench.folder, f"model_{kind.split()[0]}_{seed}.txt")
-            stimulus_for(stimulus, total, enable_at, [change], level=entry_drive(seed, total, enable_at))
-            columns = testlogic.run(executable, stimulus, stimulus.replace(".txt", ".out"), params=path, seed=seed)
-            rises = done_rises(columns)
-            ends = [enable_at + TO_DONE, change + TO_DONE]
-            if rises != ends:
-                bench.check(f"model {kind} seed {seed}", False, f"done at {rises}, expected {ends}")
-                continue
-            for negative, end in zip((0, 1), ends):
-                count, passed, runs, in_window = judge_polarity(columns, end, negative)
-                ok = in_window and passed == expected
-                bench.check(f"model {kind} seed {seed} test_neg={negative}", ok,
-                            f"count {count}, pass {passed}, expected {expected}, {runs} runs of three")
-
-
-def check_restart(bench, name, columns, cleared, end, negative):
-    """A count cut short: cleared at the change, then one done at end that passes a good die"""
-    rises = done_rises(columns)
-    if rises == [end]:
-        count, passed, runs, in_window = judge_polarity(columns, end, negative)
-        ok = cleared and in_window and passed == 1
-        detail = f"cleared {cleared}; done at {end}, count {count}, pass {passed}, {runs} runs of three"
-    else:
-        ok = False
-        detail = f"cleared {cleared}; done at {rises}, expected [{end}]"
-    bench.check(name, ok, detail)
-
-
-def sequence_cases(bench, executable):
-    """test_neg changed and test_en dropped in the middle of a count"""
+    Every kind counts inside both windows, so pass must read 1 for each; shaped is printed only.
+    """
+    dead = model_params(folder, "dead_x2", 1e9)
+    half = model_params(folder, "half_x2", 2.0)
     enable_at = 40
-    middle = enable_at + 150
-    total = middle + TO_DONE + 20
-    stimulus = os.path.join(bench.folder, "neg_mid.txt")
-    stimulus_for(stimulus, total, enable_at, [middle], level=entry_drive(4, total, enable_at))
-    columns = testlogic.run(executable, stimulus, stimulus.replace(".txt", ".out"), params=DESIGN_PARAMS, seed=4)
-    cleared = columns["count"][middle + CLEAR_WITHIN] <= CLEAR_WITHIN and columns["done"][middle + CLEAR_WITHIN] == 0
-    check_restart(bench, "test_neg changed mid-count", columns, cleared, middle + TO_DONE, 1)
-
-    stimulus = os.path.join(bench.folder, "enable_drop.txt")
-    drop = (middle, middle + 10)
-    stimulus_for(stimulus, total + 10, enable_at, drop=drop, level=entry_drive(5, total + 10, enable_at))
-    columns = testlogic.run(executable, stimulus, stimulus.replace(".txt", ".out"), params=DESIGN_PARAMS, seed=5)
-    at = middle + CLEAR_WITHIN
-    cleared = columns["count"][at] == 0 and columns["done"][at] == 0 and columns["pass"][at] == 0
-    check_restart(bench, "test_en dropped mid-count", columns, cleared, drop[1] + TO_DONE, 0)
+    change = enable_at + 300
+    clocks = change + SEEN + SPAN + TAIL
+    cases = []
+    for kind, path in (("good", DESIGN_PARAMS), ("dead x2", dead), ("half-gain x2", half)):
+        for seed in (1, 2, 3):
+            reset, enable, negative = entry_pins(clocks, 0, enable_at)
+            negative[change:] = 1
+            ends = [enable_at + SEEN + SPAN, change + SEEN + SPAN]
+            cases.append(Case(f"model {kind} seed {seed}", reset, enable, negative,
+                              level=entry_drive(seed, clocks, enable_at), params=path, seed=seed, rises=ends,
+                              verdicts={end: {"pass": 1} for end in ends}))
+    return cases
 
 
-def power_up_cases(bench, executable):
-    """test_en held high through power-up, every flip-flop at a random start, then a polarity change"""
+def power_up_cases():
+    """test_en high through power-up, every flip-flop at a random start, rst_n low for 1 to 8 clocks"""
+    cases = []
     change = 300
-    total = change + TO_DONE + 10
-    stimulus = os.path.join(bench.folder, "power_up.txt")
-    stimulus_for(stimulus, total, 0, [change])
+    clocks = change + SEEN + SPAN + TAIL
     for seed in RANDOM_RESET_SEEDS:
-        columns = testlogic.run(executable, stimulus, os.path.join(bench.folder, f"power_up_{seed}.out"),
-                                params=DESIGN_PARAMS, seed=seed,
-                                extra=["+verilator+rand+reset+2", f"+verilator+seed+{seed}"])
-        rises = [rise for rise in done_rises(columns) if rise > change]
-        early = [rise for rise in done_rises(columns) if rise < change]
-        at = change + CLEAR_WITHIN
-        cleared = columns["done"][at] == 0 and columns["pass"][at] == 0
+        low = 1 + seed % 8
+        first = seed % 2
+        reset = testlogic.power_up_reset(clocks, low)
+        enable = np.ones(clocks, dtype=int)
+        negative = np.full(clocks, first, dtype=int)
+        negative[change:] = 1 - first
+        cases.append(Case(f"test_en high through power-up, test_neg={first}, rst_n low {low} clocks, "
+                          f"random reset seed {seed}", reset, enable, negative, seed=seed, random_start=True,
+                          rises=[low + SEEN + SPAN, change + SEEN + SPAN]))
+    return cases
 
-        # A result before the change must still be a true count of the bits
-        false_early = []
-        for rise in early:
-            if rise >= testlogic.WAIT + testlogic.LENGTH:
-                count, passed, runs, in_window = judge_polarity(columns, rise, 0)
-                if passed != testlogic.expected_pass(count, runs, 0):
-                    false_early.append(rise)
-            elif columns["pass"][rise]:
-                false_early.append(rise)
-        if rises == [change + TO_DONE]:
-            count, passed, runs, in_window = judge_polarity(columns, rises[0], 1)
-            ok = cleared and in_window and passed == 1 and not false_early
-            detail = (f"{len(early)} result(s) before the change, false {false_early}; "
-                      f"done at {rises[0]}, count {count}, pass {passed}")
-        else:
-            ok = False
-            detail = f"done after the change at {rises}, expected [{change + TO_DONE}]"
-        bench.check(f"test_en high through power-up, random reset seed {seed}", ok, detail)
+
+def verdicts_of(columns):
+    """count, pass and shaped at each rise of done"""
+    done = columns["done"]
+    rises = [int(edge) for edge in np.nonzero((done[1:] == 1) & (done[:-1] != 1))[0] + 1]
+    return ", ".join(f"done at {edge}: count {columns['count'][edge]} pass {columns['pass'][edge]} "
+                     f"shaped {columns['shaped'][edge]}" for edge in rises) or "no done"
+
+
+def intended(case, expected):
+    """Differences between the reference and what the case was written to give"""
+    done = expected["done"]
+    rises = [int(edge) for edge in np.nonzero((done[1:] == 1) & (done[:-1] != 1))[0] + 1]
+    problems = []
+    if case.rises is not None and rises != case.rises:
+        problems.append(f"the reference gives done at {rises}, the case intends {case.rises}")
+    for edge, values in case.verdicts.items():
+        for name, value in values.items():
+            given = expected[name][edge] if edge < done.size else "nothing"
+            if given != value:
+                problems.append(f"the reference gives {name} {given} at {edge}, the case intends {value}")
+    return problems
+
+
+def judge(bench, case, columns):
+    """Every clock against the event reference, and the reference against the case's intent"""
+    rows = columns["clock"].size
+    expected = testlogic.reference(case.reset[:rows], case.enable[:rows], case.negative[:rows], columns["bit"])
+    unknown = int(np.sum(expected["done"] < 0))
+    wrong = testlogic.mismatches(columns, expected)
+    problems = intended(case, expected)
+    if unknown:
+        problems.append(f"{unknown} clocks before the first rst_n low")
+    detail = f"{len(wrong)} of {rows} clocks differ"
+    if wrong:
+        detail += f", first at clock {wrong[0][0]}: {wrong[0][1]}"
+    detail += f"; {verdicts_of(columns)}"
+    if problems:
+        detail += "; " + "; ".join(problems)
+    bench.check(case.name, not wrong and not problems, detail)
+
+
+def simulate(bench, case, index, executables):
+    """Run one case in Verilator and return its columns"""
+    stem = os.path.join(bench.folder, f"case_{index:03d}")
+    testlogic.write_stimulus(stem + ".txt", case.enable, case.negative, case.level, case.bits, case.reset)
+    extra = ["+verilator+rand+reset+2", f"+verilator+seed+{case.seed}"] if case.random_start else []
+    executable = executables["random" if case.random_start else "plain"]
+    return testlogic.run(executable, stem + ".txt", stem + ".out", params=case.params, seed=case.seed, extra=extra)
+
+
+def verilator_cases(bench, executables, cases):
+    """Run the cases three at a time and judge them in order; a case that cannot run fails"""
+    def attempt(item):
+        index, case = item
+        try:
+            return simulate(bench, case, index, executables), None
+        except MeasurementError as error:
+            return None, str(error)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for case, (columns, error) in zip(cases, pool.map(attempt, enumerate(cases))):
+            if error is not None:
+                bench.check(case.name, False, error)
+            else:
+                judge(bench, case, columns)
+
+
+def icarus_columns(path):
+    """Rows of the Icarus bench, with an unknown value read as -1, and the outputs that held x or z"""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != testlogic.OUTPUTS:
+            raise MeasurementError(f"{path} does not start with the expected header")
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path} is empty or holds a short row")
+    columns = {name: [] for name in header}
+    unknown = []
+    for row in rows:
+        flags = row[2] + row[3] + row[4] + row[5]
+        if not set(row[0]) <= set("0123456789") or len(flags) != 12 or not set(flags) <= set("01xXzZ"):
+            raise MeasurementError(f"{path} holds a row that is not a clock and binary outputs: {' '.join(row)}")
+        unknown.append({index for index, value in enumerate(flags) if value not in "01"})
+        columns["clock"].append(int(row[0]))
+        for name, text in zip(header[1:], row[1:]):
+            columns[name].append(int(text, 2) if set(text) <= set("01") else -1)
+    columns = {name: np.array(values) for name, values in columns.items()}
+    if np.any(np.diff(columns["clock"]) != 1):
+        raise MeasurementError(f"{path} skips a clock")
+    return columns, unknown
+
+
+def icarus_scenarios():
+    """rst_n through power-up, test_en high through it, rst_n late after a free start, rst_n mid-count"""
+    clocks = 330 + SEEN + SPAN + TAIL
+    scenarios = []
+
+    reset, enable, negative = entry_pins(clocks, 0, 10)
+    negative[330:] = 1
+    scenarios.append(("rst_n low through power-up, then both polarities", reset, enable, negative))
+
+    reset, enable, negative = entry_pins(clocks, 0, 0)
+    reset = testlogic.power_up_reset(clocks, 6)
+    negative[330:] = 1
+    scenarios.append(("test_en high through power-up", reset, enable, negative))
+
+    reset, enable, negative = entry_pins(clocks, 1, 0)
+    reset[:] = 1
+    reset[8:10] = 0
+    scenarios.append(("rst_n low only after 8 free clocks, test_en high", reset, enable, negative))
+
+    reset, enable, negative = entry_pins(clocks, 0, 10)
+    reset[150] = 0
+    scenarios.append(("one-clock rst_n pulse mid-count", reset, enable, negative))
+    return scenarios
 
 
 def icarus_cases(bench):
-    """Reset test with unknown start values, and test_en held high through power-up"""
+    """Reset test: no unknown output from the first rst_n low on, and every known clock against the reference"""
     vvp = os.path.join(bench.folder, "reset_tb.vvp")
     result = subprocess.run(["iverilog", "-g2012", "-o", vvp, testlogic.LOGIC, RESET_BENCH],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
 
-    def simulate(enable_clock, negative_clock, clocks):
-        result = subprocess.run(["vvp", "-n", vvp, f"+enable_clock={enable_clock}",
-                                 f"+negative_clock={negative_clock}", f"+clocks={clocks}"],
+    reset_unknowns = 0
+    for index, (name, reset, enable, negative) in enumerate(icarus_scenarios()):
+        stem = os.path.join(bench.folder, f"icarus_{index}")
+        bits = random_bits(negative, 200 + index)
+        testlogic.write_stimulus(stem + ".txt", enable, negative, bits=bits, reset=reset)
+        result = subprocess.run(["vvp", "-n", vvp, f"+stimulus={stem}.txt", f"+out={stem}.out"],
                                 capture_output=True, text=True)
-        rows = [line.split() for line in result.stdout.splitlines() if line[:1].isdigit()]
-        if result.returncode != 0 or len(rows) != clocks:
-            raise MeasurementError(f"vvp gave {len(rows)} of {clocks} clocks: {result.stderr.strip()[-200:]}")
-        return [(int(row[0]), row[1] + row[2] + row[3]) for row in rows]
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+            raise MeasurementError(f"vvp failed on {name}: {(result.stdout + result.stderr).strip()[-300:]}")
+        columns, unknown = icarus_columns(stem + ".out")
+        rows = columns["clock"].size
+        if rows != reset.size - 1:
+            raise MeasurementError(f"vvp wrote {rows} of {reset.size - 1} clocks for {name}")
 
-    # Reset with test_en low, then a whole polarity
-    enable_clock = 10
-    rows = simulate(enable_clock, 10 ** 6, enable_clock + TO_DONE + 10)
-    settled = 3
-    unknown = set()
-    for clock, outputs in rows[settled:]:
-        unknown |= {index for index, value in enumerate(outputs) if value not in "01"}
-    dones = [clock for clock, outputs in rows if outputs[-2] == "1"]
-    ok = not unknown and dones and dones[0] == enable_clock + TO_DONE
-    bench.check("Icarus reset with test_en low", ok,
-                f"{len(unknown)} output bits unknown after clock {settled}; done from {dones[:1]}")
-    reset_unknowns = len(unknown)
+        # Count the output bits unknown at any clock from the first rst_n low
+        first = int(np.nonzero(reset == 0)[0][0])
+        after = set().union(*unknown[first:])
+        before = sum(1 for flags in unknown[:first] if flags)
+        reset_unknowns += len(after)
 
-    # test_en high from the start: unknown until the first polarity change, then a whole polarity
-    change = 30
-    rows = simulate(0, change, change + TO_DONE + 10)
-    after = [outputs for clock, outputs in rows if clock >= change + CLEAR_WITHIN]
-    unknown_after = sum(1 for outputs in after if any(value not in "01" for value in outputs))
-    dones = [clock for clock, outputs in rows if outputs[-2] == "1"]
-    ok = unknown_after == 0 and dones and dones[0] == change + TO_DONE
-    bench.check("Icarus test_en high through power-up", ok,
-                f"{unknown_after} clocks with an unknown output from {CLEAR_WITHIN} clocks after the change; "
-                f"done from {dones[:1]}")
+        expected = testlogic.reference(reset[:rows], enable[:rows], negative[:rows], columns["bit"])
+        wrong = [(clock, text) for clock, text in testlogic.mismatches(columns, expected) if clock >= first]
+        detail = (f"{len(after)} output bits unknown from clock {first}, {before} clocks with one before it; "
+                  f"{len(wrong)} known clocks differ from the reference")
+        if wrong:
+            detail += f", first at clock {wrong[0][0]}: {wrong[0][1]}"
+        bench.check(f"Icarus {name}", not after and not wrong, detail + f"; {verdicts_of(columns)}")
     return reset_unknowns
 
 
@@ -271,21 +458,23 @@ def main():
         plain = pool.submit(testlogic.build, os.path.join(folder, "obj"), args.model)
         random = pool.submit(testlogic.build, os.path.join(folder, "obj_random"), args.model,
                              extra=["--x-assign", "unique", "--x-initial", "unique"])
-        executable, random_executable = plain.result(), random.result()
-    dead = model_params(folder, "dead_x2", 1e9)
-    half = model_params(folder, "half_x2", 2.0)
+        executables = {"plain": plain.result(), "random": random.result()}
 
-    # Run every group; a group that cannot run counts as a failure
-    reset_unknowns = None
-    groups = [("scripted", lambda: scripted_cases(bench, executable)),
-              ("model", lambda: model_cases(bench, executable, dead, half)),
-              ("sequence", lambda: sequence_cases(bench, executable)),
-              ("power-up", lambda: power_up_cases(bench, random_executable))]
+    # Write every group's cases; a group that cannot be written counts as a failure
+    cases = []
+    groups = [("window", window_cases), ("run", run_cases), ("pin move", move_cases),
+              ("model", lambda: model_cases(folder)), ("power-up", power_up_cases)]
     for name, group in groups:
         try:
-            group()
+            written = group()
         except MeasurementError as error:
             bench.check(f"{name} group", False, str(error))
+            continue
+        print(f"logic: {len(written)} {name} cases", flush=True)
+        cases += written
+    verilator_cases(bench, executables, cases)
+
+    reset_unknowns = None
     try:
         reset_unknowns = icarus_cases(bench)
     except MeasurementError as error:

@@ -28,7 +28,10 @@ Xdut inp inn clk test_en test_neg vref ibias bit vdd vss natdsm
 Cpinp inp 0 2p
 Cpinn inn 0 2p
 
-* test_en 20 us after the supply reaches 90%, test_neg after the first count
+* rst_n is released 9 us before test_en, which rises 20 us after the supply reaches 90%.
+* test_neg rises after the first count.
+Vrst rst 0 pwl(0 0 20u 0 20.001u {{vdd}})
+Rrst rst rst_n 1k
 Ven en 0 pwl(0 0 29.2u 0 29.201u {{vdd}})
 Ren en test_en 1k
 Vneg neg 0 pwl(0 0 144.2u 0 144.201u {{vdd}})
@@ -42,9 +45,9 @@ Cbit bit 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bit) v(test_en) v(test_neg) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(count) v(done) v(pass)
+save v(clk) v(bit) v(test_en) v(test_neg) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(count) v(done) v(pass) v(shaped)
 tran 1n 260u 0 20n
-wrdata {out} v(clk) v(bit) v(test_en) v(test_neg) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(count) v(done) v(pass)
+wrdata {out} v(clk) v(bit) v(test_en) v(test_neg) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(count) v(done) v(pass) v(shaped)
 .endc
 .end
 """
@@ -65,7 +68,7 @@ def transistors(folder):
     with open(name + ".log") as log:
         cosim.check_log(log.read())
     names = ["time", "v(clk)", "v(bit)", "v(test_en)", "v(test_neg)",
-             "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(count)", "v(done)", "v(pass)"]
+             "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(count)", "v(done)", "v(pass)", "v(shaped)"]
     print("testmode: transistor record done", flush=True)
     return dict(zip(names, wave.read(name + ".txt", names)))
 
@@ -94,13 +97,13 @@ def judged_runs(label, bits):
 
 
 def logic_figures(record, events, supply):
-    """count, done and pass of the test logic at the end of each polarity"""
+    """count, done, pass and shaped of the test logic at the end of each polarity"""
     time = record["time"]
     figures = {}
     for mode, instant in (("pos", events[1]), ("neg", time[-1])):
         index = min(np.searchsorted(time, instant), time.size - 1)
         figures[f"logic_count_{mode}"] = int(round(float(record["v(count)"][index])))
-        for name in ("done", "pass"):
+        for name in ("done", "pass", "shaped"):
             figures[f"logic_{name}_{mode}"] = int(record[f"v({name})"][index] > supply / 2)
     return figures
 

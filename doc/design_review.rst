@@ -220,13 +220,13 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F5
      - Power-up with test_en high showed a false verdict (done and pass high, count 171 until clock 302).
      - Serious
-     - Open. A reset input that clears the logic, and a bench that checks done, pass and count at every clock from power-up.
-     - None yet. ``testlogic_power_up`` in ``signoff/pending``.
+     - testcount has an asynchronous active-low rst_n that clears every register, so no verdict shows before a window has been counted. The logic bench checks done, pass, shaped and count at every clock from power-up against an event reference, with test_en high through power-up and 32 random-reset seeds.
+     - ``logic`` bench (row ``logic_bench``), cases "test_en high through power-up" for seeds 1 to 32, and its Icarus reset test (row ``logic_reset``), cases "test_en high through power-up" and "rst_n low only after 8 free clocks", in the CI run named in the README.
    * - F6
      - pass rejects 0.7% of good dies, because its second-integrator screen has no margin.
      - Serious
-     - Open. pass is to be the count against its window, with the screen as its own output.
-     - None yet. ``testcount`` in ``signoff/pending``, with the attempts in ``doc/design_notes.md``.
+     - pass is the count against its window. The run-of-three screen is its own output, shaped, which the testmode bench prints for each polarity and no row holds.
+     - ``logic`` bench, cases "window" at both edges of both windows and "model dead x2" (pass 1 with a dead x2); rows ``testmode_logic_pass_pos`` and ``testmode_logic_pass_neg`` at every corner, with ``logic_shaped_pos`` and ``logic_shaped_neg`` printed, in the CI run named in the README. The attempts at a screen with margin are in ``doc/design_notes.md``.
    * - F7
      - The testmode comparison sets a noisy model against noiseless transistors.
      - Serious
@@ -255,8 +255,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F12
      - The logic bench never drives the edges of the judged span, so three known mutants pass.
      - Moderate
-     - Open. Scripted runs at the span's edges against an event reference written apart from the RTL.
-     - None yet. ``logic_bench_edges`` in ``signoff/pending``.
+     - The logic bench scripts, for each polarity, runs of three at phases 1 to 3, 29 to 33 and 285 to 287 of the judged span, pin moves in the wait, on the last clock and one clock after, one-clock pulses on each pin and both pins moving on one clock. Every clock is checked against an event reference written apart from the RTL. The three mutants are kept as planted faults.
+     - ``logic`` bench, cases "run of three at phases ...", "test_neg changed at phase 287" and "one-clock ... pulse"; faults ``testcount_window_runs``, ``testcount_last_run`` and ``testcount_last_restart`` (row ``logic_bench``) in the CI run named in the README.
    * - F13
      - Small inputs make harmonics (-53 to -57 dBc at -40 dBFS on the model).
      - Moderate
@@ -280,8 +280,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - G2
      - With pass as the window, a dead x2 passes.
      - Serious
-     - Open. The dead-x2 fault is to aim at the model's x2 rms row.
-     - None yet. ``testmode_dead_x2`` in ``signoff/pending``.
+     - The dead-x2 fault ``ib2_open_model`` aims at ``model_x2_rms``, where a dead x2 sits far from its bound. shaped is printed and gates nothing.
+     - Fault ``ib2_open_model`` (row ``model_x2_rms`` of the ``testmode`` bench) in the CI run named in the README.
    * - G3
      - sinc3 by 16 gives only 70.6 dB on the bands that fold at the first decimation.
      - Serious

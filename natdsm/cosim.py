@@ -30,7 +30,7 @@ def build(folder):
 
 
 def fragment(library):
-    """SPICE lines that put testcount on the nets clk, test_en, test_neg and bit"""
+    """SPICE lines that put testcount on the nets clk, rst_n, test_en, test_neg and bit"""
     if not os.path.isabs(library) or not os.path.isfile(library):
         raise MeasurementError(f"the d_cosim library {library} must be an existing absolute path")
     with open(FRAGMENT) as handle:

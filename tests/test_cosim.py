@@ -8,6 +8,7 @@ from natdsm import cosim
 from natdsm.measure import MeasurementError
 
 PERIOD = 390.625e-9
+RELEASE = 1e-6
 ENABLE = 2e-6
 CLOCKS = 300
 
@@ -39,6 +40,7 @@ def deck(library, supply=1.8):
 .param period={PERIOD}
 Vclock clock 0 pulse(0 {{vdd}} {{period/2}} 1n 1n {{period/2-1n}} {{period}})
 Rclock clock clk 50
+Vrst rst_n 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 1e-9:.6e} {{vdd}})
 Ven test_en 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + 1e-9:.6e} {{vdd}})
 Vneg test_neg 0 pwl(0 0 {negative:.6e} 0 {negative + 1e-9:.6e} {{vdd}})
 {bit_source(total, change_clock, supply)}
@@ -50,10 +52,12 @@ meas tran done_before find v(done) at={first_done - 4 * PERIOD:.6e}
 meas tran count_pos find v(count) at={first_done:.6e}
 meas tran done_pos find v(done) at={first_done:.6e}
 meas tran pass_pos find v(pass) at={first_done:.6e}
+meas tran shaped_pos find v(shaped) at={first_done:.6e}
 meas tran done_cleared find v(done) at={negative + 4 * PERIOD:.6e}
 meas tran count_neg find v(count) at={second_done:.6e}
 meas tran done_neg find v(done) at={second_done:.6e}
 meas tran pass_neg find v(pass) at={second_done:.6e}
+meas tran shaped_neg find v(shaped) at={second_done:.6e}
 .endc
 .end
 """
@@ -81,16 +85,18 @@ def test_counts_and_flags_through_d_cosim(library, tmp_path):
     output = result.stdout + result.stderr
     assert result.returncode == 0, output[-2000:]
     cosim.check_log(output)
-    values = figures(output, ["done_before", "count_pos", "done_pos", "pass_pos", "done_cleared",
-                              "count_neg", "done_neg", "pass_neg"])
+    values = figures(output, ["done_before", "count_pos", "done_pos", "pass_pos", "shaped_pos", "done_cleared",
+                              "count_neg", "done_neg", "pass_neg", "shaped_neg"])
     assert values["done_before"] == pytest.approx(0, abs=0.1)
     assert values["count_pos"] == pytest.approx(160, abs=0.01)
     assert values["done_pos"] == pytest.approx(1.8, abs=0.1)
     assert values["pass_pos"] == pytest.approx(1.8, abs=0.1)
+    assert values["shaped_pos"] == pytest.approx(1.8, abs=0.1)
     assert values["done_cleared"] == pytest.approx(0, abs=0.1)
     assert values["count_neg"] == pytest.approx(96, abs=0.01)
     assert values["done_neg"] == pytest.approx(1.8, abs=0.1)
     assert values["pass_neg"] == pytest.approx(1.8, abs=0.1)
+    assert values["shaped_neg"] == pytest.approx(1.8, abs=0.1)
 
 
 def test_fragment_refuses_a_relative_or_missing_library(tmp_path):

@@ -44,11 +44,13 @@ The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, wi
 | ibias | out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
 | bit | out | bitstream, ones density (1 + vin / 0.9 V) / 2, valid at the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
+| rst_n | in | test logic reset, active low and asynchronous, held low through power-up |
 | count[8:0] | out | test logic: ones counted in the last test window |
 | done | out | test logic: the window has been counted |
-| pass | out | test logic: the count lies in its window and the second-integrator check holds |
+| pass | out | test logic: the count lies in its window |
+| shaped | out | test logic: the judged clocks hold a run of three of the majority bit (second-integrator screen, no margin) |
 
-The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd, clocked by clk and fed by bit, test_en and test_neg.
+The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd, clocked by clk and fed by bit, rst_n, test_en and test_neg.
 
 ## Results
 
@@ -168,11 +170,28 @@ The CI run took 22 minutes on this machine's 8 cores and 115 minutes of CPU, aga
 
 ## Test mode
 
-In test mode the string draws 45 uA from VREF and its taps, ±0.225 V differential about 0.45 V, drive the input resistors through switches, so the test covers the same path as a customer's input. The tester leaves inp and inn open. The ideal counts are 160 and 96 ones of 256, and the window is ±6 counts.
+In test mode the string draws 45 uA from VREF, and its taps (±0.225 V differential about 0.45 V) drive the input resistors through switches, so the test covers the same path as a customer's input. The ideal counts are 160 and 96 ones of 256, and the window is ±6 counts.
 
-test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks, and then asserts done, 290 clocks after the pin change. pass is set when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the 287 judged clocks (the wait and the window) hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). The tester must raise test_en at least 20 us after VDD reaches 90%, and must wait four clocks after changing test_neg before it polls done.
+To test a die with one polarity:
+1. Hold rst_n low while VDD comes up, and raise it before test_en. Leave inp and inn open.
+2. Raise test_en at least 20 us after VDD reaches 90%, with test_neg low.
+3. Read done, count, pass and shaped once done is high, which is 290 clocks after the pin change.
+4. For the other polarity, raise test_neg, wait four clocks, then poll done again.
 
-The second-integrator check has no margin. A second-order loop at a DC input can settle into the evenly spread pattern of a first-order loop, and then gives the bits of a die whose second integrator is dead. `doc/pass_rule.md` has the model sweep (at the measured excess delay 0.7% of good dies fail and no dead x2 passes, and a dead x2 passes once the excess delay reaches 20% of a period), and `doc/design_notes.md` the three rules tried.
+The test logic (`rtl/testcount.sv`) gives these results:
+
+| output | meaning |
+|---|---|
+| count[8:0] | ones of bit in the 256 counted clocks, rising while they are counted |
+| done | the window has been counted, and it stays high until test_en falls, test_neg changes or rst_n is asserted |
+| pass | the count lies in its window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) |
+| shaped | the 287 judged clocks (the wait and the window) hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1) |
+
+pass is the specification's test, and it is the one that you should use to pass or fail a die.
+
+test_en and test_neg pass two-flop synchronisers clocked on the falling edge. After test_en rises, or after the synchronised test_neg changes while test_en is high, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit (sampled on the falling edge) for 256 clocks, and then asserts done. The counter is held clear while test_en is low. rst_n is asynchronous and clears every register at once, so no verdict can show before a window has been counted. You can release it on any clock, and test mode then starts two clocks after the synchroniser sees test_en high. If you keep test_en high through power-up, the first count starts when rst_n rises.
+
+shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule`). The transistor records make a longest run of exactly three at tt and slow_cold. You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, about 90% apart against a 20% bound).
 
 ## Using the project
 

@@ -9,7 +9,7 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
 - 238 uW from supply and reference at 1.8 V and 27 C
 - 1.62 to 1.98 V supply, -40 to 125 C
 - Thermal noise set by the first integrator alone, with the second integrator impedance-scaled by four
-- Built-in test: a resistor string drives ±1/4 full scale through the input resistors, and the test logic counts ones and checks the second integrator
+- Built-in test: a resistor string drives ±1/4 full scale through the input resistors, and the test logic counts ones against a window and screens the second integrator
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
  dacp,dacn-Rdac-+                |                         |
      ^                           +--Ra--+------Rb----------+
      |                                  |
-     |                                 sum --> StrongARM + SR latch --> bit --> testcount --> count, done, pass
+     |                                 sum --> StrongARM + SR latch --> bit --> testcount --> count, done, pass, shaped
      +--------------- NRZ DAC <--------------------------------------------+
 
  test_en, test_neg --> test string: taps at ±1/4 full scale switched onto inp, inn
@@ -38,9 +38,11 @@ The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (
 | vref | analog in | 0.9 V reference for the DAC and both output common modes; draws 2.3 uA in normal mode and 45 uA more in test mode |
 | ibias | analog out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
 | bit | out | bitstream, VDD levels, valid at the falling clock edge |
+| rst_n | in | VDD levels; test logic reset, active low and asynchronous; hold it low through power-up |
 | count[8:0] | out | ones counted in the last test window |
 | done | out | high when a test window has been counted |
-| pass | out | high when the count lies in the window and the second-integrator check holds |
+| pass | out | high when the count lies in its window |
+| shaped | out | high when the judged clocks hold a run of three of the majority bit (second-integrator screen, no margin) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -97,15 +99,15 @@ All figures come from the CI run named in the README (`.ci/run` in a clean clone
 In test mode the string draws 45 uA from VREF, and its taps, ±0.225 V differential about 0.45 V, drive the input resistors through switches, so the test covers the same path as a customer's input. The ideal counts are 160 and 96 ones of 256.
 
 To test a die:
-1. Leave inp and inn open, with VDD, VREF, the clock and the bias sink applied.
-2. Raise test_en at least 20 us after VDD reaches 90%, with test_neg low.
-3. Wait 294 clocks, then read done, count and pass.
-4. Raise test_neg, wait 294 clocks, then read done, count and pass again.
+1. Leave inp and inn open, with VDD, VREF, the clock and the bias sink applied, and hold rst_n low while VDD comes up.
+2. Raise rst_n, then raise test_en at least 20 us after VDD reaches 90%, with test_neg low.
+3. Wait 294 clocks, then read done, count, pass and shaped.
+4. Raise test_neg, wait 294 clocks, then read done, count, pass and shaped again.
 5. Pass the die when pass is high both times.
 
-test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. After test_en rises, or after the synchronised test_neg changes, the logic clears done and pass, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1) and the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 but at the measured excess delay makes no such run.
+test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. rst_n clears every register at once. After test_en rises, or after the synchronised test_neg changes, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1). shaped is high when the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 and passes the window, but at the measured excess delay makes no such run.
 
-Note that the second-integrator check has no margin. In the model sweep at the measured excess delay, 0.7% of good dies fail it and no die with a dead x2 passes it. Good dies fail because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 passes once the excess delay reaches 20% of a period. `doc/pass_rule.md` has the sweep.
+Note that shaped has no margin, so it is a screen that your test flow may use and not part of the pass verdict. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no die with a dead x2 reads 1. Good dies read 0 because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 reads 1 once the excess delay reaches 20% of a period. The record Pass rule has the sweep.
 
 ## Model parameters
 

@@ -171,7 +171,7 @@ With 25 fF, vcms forms a lag network with the sensing resistors whose pole and z
 | 2 | the same over the 287 clocks of the wait and window | 0.1 to 0.3% of good dies fail; 27 to 30% of dead-x2 and 72% of half-gain dies pass (model); margins -1, -34 to -44 and -46 runs |
 | 3 | runs of four, adjacent minority pairs, the range of the running count error, the count excess in the step response inside the wait | runs of four fail 32% of good dies; the others did no better than attempt 2 |
 
-The cause is in the loop, not in the statistic. At a DC input of ±1/4 a second-order loop can settle into the evenly spread 8-clock pattern of a first-order loop, with x2 holding only the comparator threshold. With no offset, 0.9% of good dies on the ideal loop repeat that pattern over all 287 judged bits, so they give exactly the bits of a die with a dead x2, and no statistic of the bits can tell them apart. At the excess delay measured on transistors no dead x2 passed attempt 2, but at 20 to 30% T a first-order loop makes runs of three as well. Attempt 2 is kept in `rtl/testcount.sv` as the best rule found, and the item stays on the pending list with these margins.
+The cause is in the loop, not in the statistic. At a DC input of ±1/4 a second-order loop can settle into the evenly spread 8-clock pattern of a first-order loop, with x2 holding only the comparator threshold. With no offset, 0.9% of good dies on the ideal loop repeat that pattern over all 287 judged bits, so they give exactly the bits of a die with a dead x2, and no statistic of the bits can tell them apart. At the excess delay measured on transistors no dead x2 passed attempt 2, but at 20 to 30% T a first-order loop makes runs of three as well. Attempt 2 is kept in `rtl/testcount.sv` as the best rule found. It now drives its own output, shaped, which gates nothing, and pass is the count against its window alone.
 
 **The first integrator's time constant sits above the swept range at slow_cold.** The parameter script measures tau_in by AC through the ports of the extracted integrator1, and the CI run gave 1.285 us at tt, 1.570 us at slow_cold and 1.048 us at fast_hot. That is 7% above the 1.2 us design value at tt (C1 reads 6.43 pF with the MIM units' perimeter and the extracted wiring), and 1.31 times it at slow_cold, beyond the x1.24 that the loop sweep covered. The model at slow_cold, with these parameters, still gives 82.4 dB SNDR, and x1 stays inside its swing, so C1 was left as it is. A smaller C1 unit would bring tt back to 1.2 us if a later loop change needs the margin.
 
