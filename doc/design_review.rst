@@ -281,7 +281,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - With pass as the window, a dead x2 passes.
      - Serious
      - The dead-x2 fault ``ib2_open_model`` aims at ``model_x2_rms``, where a dead x2 sits far from its bound. shaped is printed and gates nothing.
-     - Fault ``ib2_open_model`` (row ``model_x2_rms`` of the ``testmode`` bench) in the CI run named in the README.
+     - Fault ``ib2_open_model`` (row ``model_x2_rms`` of the ``testmode`` bench) in the CI run named in the README. Planted in a copy at tt, it gave 631.1% against the 20% bound, while pass read 1 at both polarities.
    * - G3
      - sinc3 by 16 gives only 70.6 dB on the bands that fold at the first decimation.
      - Serious

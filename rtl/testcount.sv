@@ -35,10 +35,7 @@ module testcount (
     // zero and the logic stays clear until test_en has passed both stages.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable_sync <= '0;
-            negative_sync <= '0;
-            enable_last <= 1'b0;
-            negative_last <= 1'b0;
+            {enable_sync, negative_sync, enable_last, negative_last} <= '0;
         end else begin
             enable_sync <= {enable_sync[0], test_en};
             negative_sync <= {negative_sync[0], test_neg};
@@ -59,23 +56,11 @@ module testcount (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= '0;
-            count <= '0;
-            run <= '0;
-            run_seen <= 1'b0;
-            done <= 1'b0;
-            pass <= 1'b0;
-            shaped <= 1'b0;
-            negative <= 1'b0;
+            {phase, count, run, run_seen, done, pass, shaped, negative} <= '0;
         end else if (!enabled || start) begin
             // Hold clear while test mode is off, and restart on entry and on every polarity change
+            {count, run, run_seen, done, pass, shaped} <= '0;
             phase <= start ? 9'd1 : '0;
-            count <= '0;
-            run <= '0;
-            run_seen <= 1'b0;
-            done <= 1'b0;
-            pass <= 1'b0;
-            shaped <= 1'b0;
             negative <= negative_sync[1];
         end else if (!done) begin
             phase <= phase + 9'd1;

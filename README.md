@@ -164,6 +164,16 @@ Each planted fault was caught in that run:
 | c2_unscaled | C2 drawn as C1's six 1 pF units, so tau2 is four times too long | sndr |
 | testcount_no_restart | the test logic restarts only when test_en rises | logic_bench |
 
+Since that run, pass has become the count against its window, which a dead second integrator passes, so ib2_open_pass has become ib2_open_model, aimed at model_x2_rms. Three logic faults were added, and testcount_no_restart was rewritten for the new RTL. Each of these was planted in a copy of the project and caught with one bench at tt, outside CI, and the same bench passed without it:
+
+| fault | patch | row that fails |
+|---|---|---|
+| ib2_open_model | OTA2's bias net misspelt, a dead second integrator | model_x2_rms (631.1% against 3.9% without it, tt), with pass at 1 and shaped at 0 for both polarities |
+| testcount_no_restart | the test logic restarts only when test_en rises | logic_bench (75 failures) |
+| testcount_window_runs | runs of the majority bit tracked only inside the 256-clock window | logic_bench (14 failures) |
+| testcount_last_run | a run of three that ends on the last judged clock dropped | logic_bench (2 failures) |
+| testcount_last_restart | a restart on the last judged clock ignored, so done rises with the old polarity's verdict | logic_bench (4 failures) |
+
 ## CI time
 
 The CI run took 22 minutes on this machine's 8 cores and 115 minutes of CPU, against 106 minutes and 582 minutes of CPU before the merged extraction. The setup (packages, gm/ID tables, sizes, layout, merged netlist, model and `make test`) took 2.0 minutes, and integrator1's sign-off 0.6 minutes beside natdsm's. natdsm's rows took 15.4 minutes and its planted faults 4.6 minutes after them. The critical path is natdsm's: the four sine records at tt, 15.3 minutes each on one thread, then the faults, of which ib2_open_pass's three testmode runs are the longest.
@@ -189,9 +199,9 @@ The test logic (`rtl/testcount.sv`) gives these results:
 
 pass is the specification's test, and it is the one that you should use to pass or fail a die.
 
-test_en and test_neg pass two-flop synchronisers clocked on the falling edge. After test_en rises, or after the synchronised test_neg changes while test_en is high, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit (sampled on the falling edge) for 256 clocks, and then asserts done. The counter is held clear while test_en is low. rst_n is asynchronous and clears every register at once, so no verdict can show before a window has been counted. You can release it on any clock, and test mode then starts two clocks after the synchroniser sees test_en high. If you keep test_en high through power-up, the first count starts when rst_n rises.
+test_en and test_neg pass two-flop synchronisers clocked on the falling edge. After test_en rises, or after the synchronised test_neg changes while test_en is high, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit (sampled on the falling edge) for 256 clocks, and then asserts done. The counter is held clear while test_en is low. rst_n is asynchronous and clears every register at once, so no verdict can show before a window has been counted. You can release it on any clock. If test_en is already high, as when you keep it high through power-up, the first count starts once the synchronisers have passed test_en, three falling edges after rst_n rises.
 
-shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule`). The transistor records make a longest run of exactly three at tt and slow_cold. You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, about 90% apart against a 20% bound).
+shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule`). The transistor records make a longest run of exactly three at tt and slow_cold, and the testmode bench at tt, in one run outside CI, read shaped = 1 at both polarities (7 and 9 runs of three in the judged clocks). You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, 631% apart at tt against a 20% bound).
 
 ## Using the project
 
