@@ -215,8 +215,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F4
      - The test logic's flow accepted an infinite slack (1e39) when the clock port was not found.
      - Serious
-     - Open. The flow check is to refuse a slack that is not finite or exceeds a period, a clock that misses a register, and unconstrained endpoints.
-     - None yet. ``flow_clock`` in ``signoff/pending``.
+     - The flow's report reader refuses a slack that is not finite or exceeds a period, a clock that misses a register, and any check_setup warning (unconstrained endpoints, unclocked registers, inputs without a delay). It takes the test logic and the decimator through the flow together.
+     - ``tests/test_flow.py`` (a report made with the clock's port left out, and edited reports); the ``flow`` bench in the CI run named in the README.
    * - F5
      - Power-up with test_en high showed a false verdict (done and pass high, count 171 until clock 302).
      - Serious
@@ -265,8 +265,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F14
      - Under 300 clocks holds for one polarity only; two take 588.
      - Minor
-     - Open. The datasheet is to state both tests.
-     - None yet. ``test_polarities`` in ``signoff/pending``.
+     - The README and the datasheet give both procedures, one polarity in 291 clocks and both in 588, and what each catches.
+     - The Test mode sections of the README and the datasheet.
    * - F15
      - ``make demo`` stopped on a fresh clone for want of the layout, and wrote the committed ``doc/spectrum.png``.
      - Minor
@@ -295,5 +295,5 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - G5
      - One polarity misses a gain error hidden by an offset.
      - Moderate
-     - Open. The datasheet is to give the one-polarity and the two-polarity test with what each covers.
-     - None yet. ``test_polarities`` in ``signoff/pending``.
+     - The README and the datasheet give the one-polarity and the two-polarity test with what each catches.
+     - The Test mode sections of the README and the datasheet.

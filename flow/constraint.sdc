@@ -12,6 +12,9 @@ set_input_delay [expr {0.4 * $period}] -clock clk [get_ports bit_in]
 # test_en and test_neg are asynchronous and enter two-flop synchronisers
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {test_en test_neg}]
 
+# Time rst_n's release against the clock, for recovery and removal
+set_input_delay [expr {0.2 * $period}] -clock clk [get_ports rst_n]
+
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 set_load 0.05 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]

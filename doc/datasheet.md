@@ -106,6 +106,13 @@ To test a die:
 4. Raise test_neg, wait 294 clocks, then read done, count, pass and shaped again.
 5. Pass the die when pass is high both times.
 
+Steps 1 to 3 alone are the specification's test of one polarity. Both polarities take longer and catch more:
+
+| procedure | clocks from the tester's edge to the verdict | what it catches |
+|---|---|---|
+| one polarity, test_neg low (the specification's test) | 291 | a count outside 154 to 166 at +1/4 full scale, from gain or offset |
+| both polarities | 588 | also a gain error hidden by an offset of the opposite sign, such as +35 mV of offset with 15.6% gain loss, which counts 160 at +1/4 full scale and passes, but counts 106 at -1/4 |
+
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. rst_n clears every register at once. After test_en rises, or after the synchronised test_neg changes, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1). shaped is high when the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 and passes the window, but at the measured excess delay makes no such run.
 
 Note that shaped has no margin, so it is a screen that your test flow may use and not part of the pass verdict. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no die with a dead x2 reads 1. Good dies read 0 because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 reads 1 once the excess delay reaches 20% of a period. The record Pass rule has the sweep.
