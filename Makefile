@@ -8,7 +8,7 @@ LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
 NETLIST := $(DRAWN:%=build/netlist/%.spice)
 MODEL := build/model/natdsm_run
 
-.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout netlist layout-png spectrum-png noise-plot model pass-rule flow
+.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout netlist layout-png spectrum-png noise-plot model pass-rule flow decimator decimator-coefficients
 
 all: gmid sizes
 
@@ -100,6 +100,22 @@ sndr-plot: $(MODEL)
 	test -f $(SNDR_PARAMS) || signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) design/plot_sndr.py $(SNDR_PARAMS) doc/sndr_amplitude.png "$(SNDR_LABEL)"
 # end of section: model
+
+# Decimation filter (section: decimator)
+DECIMATOR := build/decimator/decimator_run
+DECIMATOR_SOURCES := rtl/decimator.sv rtl/decimator_coefficients.svh benches/decimator/decimator_top.sv model/clock.cpp
+
+# Coefficients, the RTL include and the reference's table, written only if the budgets hold
+decimator-coefficients:
+	$(PYTHON) design/decimator.py
+
+# Verilator build of the decimator on a bitstream file
+decimator: $(DECIMATOR)
+$(DECIMATOR): $(DECIMATOR_SOURCES)
+	mkdir -p build/decimator
+	verilator --cc --exe --build -j 2 -O3 -Irtl --top-module decimator_top --prefix Vtop \
+		-Mdir build/decimator/obj -o ../decimator_run rtl/decimator.sv benches/decimator/decimator_top.sv model/clock.cpp
+# end of section: decimator
 
 # Test logic and its pass rule (section: logic)
 # The model bench measures each corner's parameters, then the sweep writes doc/pass_rule.md

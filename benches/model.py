@@ -6,14 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import model, params  # noqa: E402
+from natdsm import decimator_sim, model, params  # noqa: E402
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
 
-    # Build the model, then measure every block at the corner, which prints the parameter file
+    # Build the model and the decimator, then measure every block at the corner, which prints the
+    # parameter file
     model.build()
+    decimator_sim.build()
     params.measure(folder)
     noisy = os.path.join(folder, params.FILE)
 
@@ -37,7 +39,15 @@ def main():
     print(f"x1_peak_v = {np.max(np.abs(record.x1[-model.RECORD:])) / 2:.4f}")
     print(f"x2_peak_v = {np.max(np.abs(record.x2[-model.RECORD:])) / 2:.4f}")
     print(f"sqnr_db = {model.sndr_db(records['quiet'].bits):.2f}")
-    print(f"sndr_db = {model.sndr_db(record.bits):.2f}")
+    sndr = model.sndr_db(record.bits)
+    print(f"sndr_db = {sndr:.2f}")
+
+    # The same bitstream through the decimator's RTL
+    words = decimator_sim.run(record.bits, folder, "model_noisy")
+    words_sndr = model.sndr_db_words(words)
+    print(f"model: {words.size} words from the decimator", flush=True)
+    print(f"words_sndr_db = {words_sndr:.2f}")
+    print(f"words_sndr_loss_db = {sndr - words_sndr:.3f}")
 
 
 if __name__ == "__main__":

@@ -285,13 +285,13 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - G3
      - sinc3 by 16 gives only 70.6 dB on the bands that fold at the first decimation.
      - Serious
-     - Open. sinc4 in the decimation filter.
-     - None yet. ``decimator`` in ``signoff/pending``.
+     - sinc4 by 16, then a 15-tap half-band and a 19-tap droop-compensating FIR (``rtl/decimator.sv``), with taps designed and checked on their quantized response by ``design/decimator.py``. Inputs from 30 kHz to 1.28 MHz that fold into 0 to 10 kHz are held at 90 dB. Those landing at 10 to 20 kHz reach about 66 dB with these tap counts (``doc/design_notes.md``, Decimation filter).
+     - ``decimator_stopband`` and ``decimator_ripple`` (tones on the ideal loop's bitstream, 93.9 dB and 0.012 dB in the decimator bench at tt), the stretch row ``decimator_stopband_unfolded``, and ``decimator_sndr_loss`` at every corner.
    * - G4
      - Full scale at ±2^23 overflows 24 bits.
      - Serious
-     - Open. Full scale at ±2^22 with a saturating output.
-     - None yet. ``decimator`` in ``signoff/pending``.
+     - Full scale at ±2^22, and the words saturate at the 24-bit limits.
+     - ``decimator_bench`` (all-ones, all-zeros and full-scale step words equal to the reference, settled at ±2^22, the step's peak inside 24 bits) and ``tests/test_decimate.py`` (saturation with three times the final gain).
    * - G5
      - One polarity misses a gain error hidden by an offset.
      - Moderate

@@ -1,5 +1,5 @@
 // Verilator clock of the model runs
-// Both builds take the prefix Vtop, so this one main serves the model run and the logic bench.
+// Every build takes the prefix Vtop, so this one main serves the model run, the logic bench and the decimator.
 #include <memory>
 
 #include "Vtop.h"

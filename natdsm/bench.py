@@ -1,9 +1,34 @@
 """Helpers for the benches' post scripts"""
+import importlib.util
 import os
 
 from . import loop, measure, wave
 
 LATE_NS = 20.0
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class Tally:
+    """Checks of a self-checking bench, each printed as it is judged"""
+
+    def __init__(self, label):
+        self.label = label
+        self.failures = 0
+        self.cases = 0
+
+    def check(self, name, ok, detail):
+        self.cases += 1
+        if not ok:
+            self.failures += 1
+        print(f"{self.label}: {name}: {'ok' if ok else 'FAIL'} ({detail})", flush=True)
+
+
+def load(name):
+    """A bench script in benches/ as a module, for its tests"""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(ROOT, "benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def conditions():

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, params, wave
+from . import decimate, measure, params, wave
 from .replay import SYNC_EVERY
 from .measure import MeasurementError
 
@@ -38,18 +38,23 @@ class Record:
 
 def build():
     """Make the model executable, one build at a time, and return its path"""
+    return make("model", EXECUTABLE)
+
+
+def make(target, executable, error=ModelError):
+    """Make a target that leaves an executable, one build of it at a time, and return its path"""
     os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
-    with open(os.path.join(ROOT, "build", "model.lock"), "w") as lock:
+    with open(os.path.join(ROOT, "build", f"{target}.lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         try:
-            result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-        except OSError as error:
-            raise ModelError(f"cannot run make: {error}") from error
+            result = subprocess.run(["make", "-s", target], cwd=ROOT, capture_output=True, text=True)
+        except OSError as failure:
+            raise error(f"cannot run make: {failure}") from failure
     if result.returncode != 0:
-        raise ModelError(f"make model failed: {(result.stdout + result.stderr).strip()[-600:]}")
-    if not os.access(EXECUTABLE, os.X_OK):
-        raise ModelError(f"make model left no executable at {EXECUTABLE}")
-    return EXECUTABLE
+        raise error(f"make {target} failed: {(result.stdout + result.stderr).strip()[-600:]}")
+    if not os.access(executable, os.X_OK):
+        raise error(f"make {target} left no executable at {executable}")
+    return executable
 
 
 def read(path, clocks):
@@ -112,6 +117,16 @@ def sndr_db(bits, cycles=CYCLES, record=RECORD):
     if array.ndim != 1 or array.size < record:
         raise MeasurementError(f"{array.size} bits are fewer than a record of {record}")
     return measure.sqndr_db(array[-record:], cycles, measure.band_bin(record))
+
+
+def sndr_db_words(words, cycles=CYCLES, record=RECORD):
+    """SNDR of the decimator's words over the same record: its last record/64 words, band to 10 kHz"""
+    count = record // decimate.RATIO
+    array = np.asarray(words, dtype=float)
+    if array.ndim != 1 or array.size < count:
+        raise MeasurementError(f"{array.size} words are fewer than a record of {count}")
+    band = int(round(count * decimate.BAND_HZ / decimate.WORD_RATE_HZ))
+    return measure.sqndr_db_levels([array[-count:] / decimate.FULL_SCALE], cycles, band)
 
 
 def quiet(source, folder):

@@ -1,11 +1,10 @@
 """Sine bench tests: the model's side of the four records"""
-import importlib.util
 import os
 
 import numpy as np
 import pytest
 
-from natdsm import loop, measure, model, params
+from natdsm import bench, loop, measure, model, params
 from natdsm.measure import MeasurementError
 from natdsm.model import ModelError
 
@@ -14,15 +13,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 TYPICAL = os.path.join(CASES, "model_typical.txt")
 IDEAL = os.path.join(CASES, "model_ideal.txt")
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("sine_bench", os.path.join(ROOT, "benches", "sine.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sine = load_bench()
+sine = bench.load("sine")
 
 
 @pytest.fixture(scope="module", autouse=True)

@@ -174,6 +174,30 @@ test_en and test_neg pass two-flop synchronisers clocked on the falling edge, an
 
 The second-integrator check has no margin. A second-order loop at a DC input can settle into the evenly spread pattern of a first-order loop, and then gives the bits of a die whose second integrator is dead. `doc/pass_rule.md` has the model sweep (at the measured excess delay 0.7% of good dies fail and no dead x2 passes, and a dead x2 passes once the excess delay reaches 20% of a period), and `doc/design_notes.md` the three rules tried.
 
+## Decimation filter
+
+The decimator, `rtl/decimator.sv`, turns the bitstream into 24-bit two's-complement words at 40 kS/s. Full scale (±0.9 V, an all-ones or all-zeros bitstream) sits at ±2^22, so a word is 2^22 · vin / 0.9 V, and the words saturate at the 24-bit limits rather than wrap. Every register takes the falling edge of clk, where bit is valid.
+
+| stage | output rate | job |
+|---|---|---|
+| sinc4, decimating by 16 | 160 kS/s | 17-bit integrators and differences, whose zeros fall on the bands that fold into 0 to 10 kHz |
+| 15-tap half-band FIR, decimating by 2 | 80 kS/s | rejects 70 to 90 kHz |
+| 19-tap FIR, decimating by 2 | 40 kS/s | flat to 10 kHz with the sinc4 droop (-0.22 dB at 10 kHz) taken out, rejects from 30 kHz |
+
+Both FIR stages share one multiplier-accumulator, which takes a mirrored pair of samples or a centre tap each clock, 20 steps for each word. The filter delays the signal by 430 clocks (168 us).
+
+| port | direction | description |
+|---|---|---|
+| clk | in | the modulator's 2.56 MHz clock |
+| rst_n | in | active low, taken on the falling edge; clears every register |
+| bit_in | in | the bitstream |
+| word[23:0] | out | the latest word, held for 64 clocks |
+| word_valid | out | high for the one clock after each new word |
+
+The taps come from `design/decimator.py`, which designs them, checks the budgets on the quantized response and writes `rtl/decimator_coefficients.svh` and `natdsm/decimator_coefficients.txt` (`make decimator-coefficients`). `natdsm/decimate.py` is the fixed-point reference, written from the arithmetic rules alone: every sum is exact, each FIR stage rounds half up, and the words saturate.
+
+The decimator bench (`signoff sim signoff/natdsm.toml decimator --corner tt`, about two minutes) checks every word against the reference on full-scale, alternating, step, random and model bitstreams, runs the Icarus reset test, and measures the passband and stopband with tones on the ideal loop. One run at tt gave 0.012 dB of ripple, 93.9 dB of attenuation for inputs from 30 kHz to 1.28 MHz that fold into the band (at 150 kHz) and 65.9 dB for inputs that land at 10 to 20 kHz in the words (at 60.5 kHz). The model bench also passes its -6 dBFS record through the RTL. The words' SNDR differed from the bitstream's by 0.015, 0.019 and -0.001 dB at tt, slow_cold and fast_hot in single `signoff sim` runs, not yet in a CI run.
+
 ## Using the project
 
 You need the following on the machine:
@@ -192,7 +216,7 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make decimator-coefficients` (the decimator's taps), `make decimator` (the decimator in Verilator, in `build/decimator`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
 
 ## Documents
 

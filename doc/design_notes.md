@@ -196,3 +196,13 @@ The cause is in the loop, not in the statistic. At a DC input of ±1/4 a second-
 Every error but the DC gain breaks the replay rows (1% on x1, 3% on x2) at every corner. A tenth of the DC gain breaks them only at fast_hot, because its leak is too slow to show in 16 clocks. The sine bench's SNDR rows remain what guards the gain.
 
 **Separate edge delays make no visible distortion.** The model now takes the comparator's t0 and the DAC's delay for a rising and a falling bit apart. At tt they are 0.771 and 0.749 ns, and 151 and 172 ps, so the two edges reach the DAC within 1 ps of each other (0.922 and 0.921 ns). On the four sine records at tt the model gave HD2 -96.62 and HD3 -95.82 dBc, against -97.99 and -91.54 dBc on the transistors. In these records the quantization noise in one bin is about -98 dBc (84.7 dB SQNDR spread over 20 band bins), so both sides' harmonics lie within 6.5 dB of that floor, and the records cannot show distortion at this level. Longer records or the decimated words would be needed to measure it.
+
+## Decimation filter
+
+Figures in this section come from `design/decimator.py` (the quantized taps) and from the decimator bench, `signoff sim signoff/natdsm.toml decimator`, on the ideal loop's bitstreams.
+
+**Stopband of 62.4 dB at 59.3 kHz.** The first final FIR was designed to reject only where it alone must (30 to 50 kHz, repeated every 80 kHz). Inputs from 50 to 70 kHz land at 10 to 20 kHz in the words, where the half-band and the final FIR are both in their transition bands, and the cascade passed them at -62.4 dB. A linear program over every frequency from 30 kHz, alternating between the two FIR stages, reached only 67.6 dB with 15 and 19 taps. The budget is therefore held where inputs fold into 0 to 10 kHz, the bands that corrupt the signal (93.9 dB at 150 kHz, set by sinc4). The final FIR now holds the cascade under -100 dB where it rejects and minimises the cascade's peak everywhere else from 30 kHz, which gives 65.9 dB at 60.5 kHz. The bench prints that figure with a stretch row at 90 dB, so the shortfall stays in the table.
+
+**Stopband tones read 84 to 88 dB.** With an even number of cycles in the record, a 30 kHz tone read 84.2 dB and a 150 kHz tone 88.2 dB, against 100.8 and 93.9 dB from the taps. The ideal loop has no noise, so its bits repeat within the record, and their lines fold onto the tone's own word bin. Every tone now has an odd number of cycles. Over three phases, 150 kHz then read 92.9 to 94.9 dB.
+
+**A 1.27 MHz tone read 38 dB.** The loop mixes a tone near half the clock with its own pattern there, so the bitstream itself holds the product at the alias frequency (-68 dB at 9.99 kHz, against -30 dB for the tone), and the filter passes it like any signal in the band. The bench now takes the bitstream's content at the alias frequency off the words, times the filter's gain there. Taken over the same record, the subtraction left a floor at -84 dB, because the window does not commute with a filter 861 bits long. Taken over the bits 367 bits earlier (the filter's 430-bit delay, less the 63 bits from a word's first bit to its last), 1.27 MHz reads 119.7 dB (the folded noise) and 150 kHz reads 93.94 dB, as the taps give.
