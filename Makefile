@@ -8,7 +8,7 @@ LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
 NETLIST := $(DRAWN:%=build/netlist/%.spice)
 MODEL := build/model/natdsm_run
 
-.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout netlist layout-png spectrum-png noise-plot model pass-rule flow decimator decimator-coefficients
+.PHONY: all gmid sizes loop-sweep requirements test demo signoff crossings clean layout netlist layout-png spectrum-png noise-plot model pass-rule flow words-plot decimator decimator-coefficients
 
 all: gmid sizes
 
@@ -99,6 +99,10 @@ SNDR_LABEL ?= parameters measured at tt
 sndr-plot: $(MODEL)
 	test -f $(SNDR_PARAMS) || signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) design/plot_sndr.py $(SNDR_PARAMS) doc/sndr_amplitude.png "$(SNDR_LABEL)"
+
+words-plot: $(MODEL)
+	test -f $(SNDR_PARAMS) || signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) design/plot_words.py $(SNDR_PARAMS) doc/words_spectrum.png "$(SNDR_LABEL)"
 # end of section: model
 
 # Decimation filter (section: decimator)

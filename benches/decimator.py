@@ -194,21 +194,13 @@ def main():
         figures.update(tone_cases(bench, folder))
     except MeasurementError as error:
         bench.check("tone group", False, str(error))
-    try:
-        unknowns = decimator_sim.reset_unknowns(folder)
-        bench.check("Icarus reset", unknowns == 0, f"{unknowns} clocks with an unknown output after reset")
-        figures["reset_unknowns"] = unknowns
-    except MeasurementError as error:
-        bench.check("Icarus reset", False, str(error))
 
     print(f"decimator: {bench.failures} of {bench.cases} checks failed", flush=True)
     print(f"failures = {bench.failures}")
     for name, digits in (("passband_ripple_db", 4), ("stopband_db", 1), ("stopband_unfolded_db", 1)):
         if name in figures:
             print(f"{name} = {figures[name]:.{digits}f}")
-    if "reset_unknowns" in figures:
-        print(f"reset_unknowns = {figures['reset_unknowns']}")
-    if len(figures) < 4:
+    if len(figures) < 3:
         sys.exit("decimator: a figure could not be measured")
 
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import params, testlogic  # noqa: E402
+from natdsm import decimator_sim, params, testlogic  # noqa: E402
 from natdsm.measure import MeasurementError  # noqa: E402
 
 ROOT = testlogic.ROOT
@@ -479,6 +479,16 @@ def main():
         reset_unknowns = icarus_cases(bench)
     except MeasurementError as error:
         bench.check("Icarus group", False, str(error))
+
+    # Add the decimator's own Icarus reset test to the figure
+    try:
+        filter_unknowns = decimator_sim.reset_unknowns(os.path.join(bench.folder, "decimator"))
+        bench.check("decimator Icarus reset", filter_unknowns == 0,
+                    f"{filter_unknowns} clocks with an unknown word or word_valid after reset")
+        reset_unknowns = None if reset_unknowns is None else reset_unknowns + filter_unknowns
+    except MeasurementError as error:
+        bench.check("decimator Icarus reset", False, str(error))
+        reset_unknowns = None
 
     print(f"logic: {bench.failures} of {bench.cases} cases failed", flush=True)
     print(f"failures = {bench.failures}")

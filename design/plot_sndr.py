@@ -1,4 +1,4 @@
-"""SNDR against input amplitude on the model"""
+"""SNDR against input amplitude on the model, of its bitstream and its words"""
 import os
 import sys
 import tempfile
@@ -11,14 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import loop, model  # noqa: E402
+from natdsm import decimate, loop, model  # noqa: E402
 
 LEVELS_DBFS = list(range(-80, -10, 5)) + list(range(-10, 1))
 WORKERS = 4
 
 
 def sweep(parameters, folder, levels_dbfs, workers=WORKERS):
-    """SNDR of the model bench's sine at each level, with and without the noise floor"""
+    """SNDR of the model bench's sine at each level with and without the noise floor, and of its words"""
     quiet = model.variant(parameters, os.path.join(folder, "quiet.txt"), "noise floor removed",
                           noise_density_v_rthz=0.0)
 
@@ -26,13 +26,14 @@ def sweep(parameters, folder, levels_dbfs, workers=WORKERS):
         path, index, level = job
         out = os.path.join(folder, f"run_{os.path.basename(path)}_{index}.txt")
         bits = model.sine(path, out, amplitude=loop.FULL_SCALE * 10 ** (level / 20)).bits
-        return model.sndr_db(bits)
+        return model.sndr_db(bits), model.sndr_db_words(decimate.decimate(bits))
 
     jobs = [(path, index, level) for path in (parameters, quiet) for index, level in enumerate(levels_dbfs)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, jobs))
     count = len(levels_dbfs)
-    return np.array(results[:count]), np.array(results[count:])
+    return (np.array([bits for bits, _ in results[:count]]), np.array([bits for bits, _ in results[count:]]),
+            np.array([words for _, words in results[:count]]))
 
 
 def main():
@@ -42,15 +43,18 @@ def main():
     print(f"plot_sndr: {len(LEVELS_DBFS)} levels from {LEVELS_DBFS[0]} to {LEVELS_DBFS[-1]} dBFS on {parameters}",
           flush=True)
     with tempfile.TemporaryDirectory() as folder:
-        sndr, sqnr = sweep(parameters, folder, LEVELS_DBFS)
-    for level, noisy, quiet in zip(LEVELS_DBFS, sndr, sqnr):
-        print(f"plot_sndr: {level:4d} dBFS  SNDR {noisy:6.1f} dB  SQNR {quiet:6.1f} dB", flush=True)
+        sndr, sqnr, words = sweep(parameters, folder, LEVELS_DBFS)
+    for level, noisy, quiet, decimated in zip(LEVELS_DBFS, sndr, sqnr, words):
+        print(f"plot_sndr: {level:4d} dBFS  SNDR {noisy:6.1f} dB  SQNR {quiet:6.1f} dB  words {decimated:6.1f} dB",
+              flush=True)
     best = int(np.argmax(sndr))
 
     # Plot both curves against the input level
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.plot(LEVELS_DBFS, sndr, marker="o", markersize=3, linewidth=0.9, label="SNDR, with the .noise floor estimate")
     axes.plot(LEVELS_DBFS, sqnr, marker="s", markersize=3, linewidth=0.9, linestyle="--", label="SQNR, no noise")
+    axes.plot(LEVELS_DBFS, words, marker="x", markersize=3, linewidth=0.9, linestyle="-.",
+              label="SNDR of the decimated words")
     axes.axhline(72, color="grey", linestyle=":", linewidth=0.8)
     axes.axvline(-6, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("input amplitude (dBFS, 0.9 V differential full scale)")

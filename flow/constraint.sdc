@@ -1,5 +1,5 @@
-# testcount timing
-current_design testcount
+# natdsm logic timing
+current_design natdsm_logic
 
 # 2.56 MHz in use, constrained at 10 MHz for margin
 set period 100.0

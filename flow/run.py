@@ -1,4 +1,4 @@
-"""testcount through the OpenROAD flow on sky130hd, with route violations and corner slacks"""
+"""The test counter and the decimation filter through the OpenROAD flow on sky130hd"""
 import glob
 import json
 import math
@@ -11,7 +11,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "constraint.sdc")
-DESIGN = "testcount"
+DESIGN = "natdsm_logic"
 VARIANT = "base"
 DERATE = 0.05
 CORNERS = {

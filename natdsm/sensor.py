@@ -4,14 +4,14 @@ import os
 
 import numpy as np
 
-from . import measure, model, params
+from . import decimate, measure, model, params
 from .measure import MeasurementError
 
 FULL_SCALE_V = 0.9
-FULL_SCALE_CODE = 2 ** 22
-DECIMATION = 64
+FULL_SCALE_CODE = decimate.FULL_SCALE
+DECIMATION = decimate.RATIO
 SETTLE_WORDS = 32
-BAND_HZ = 10e3
+BAND_HZ = decimate.BAND_HZ
 
 # Noise, linearity and tone records, in words
 NOISE_WORDS = 2048
