@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import decimator_sim, params, testlogic  # noqa: E402
+from natdsm import bench as bench_module, decimator_sim, params, testlogic  # noqa: E402
 from natdsm.measure import MeasurementError  # noqa: E402
 
 ROOT = testlogic.ROOT
@@ -50,17 +50,12 @@ class Case:
     verdicts: dict = field(default_factory=dict)
 
 
-class Bench:
-    def __init__(self, folder):
-        self.folder = folder
-        self.failures = 0
-        self.cases = 0
+class Bench(bench_module.Tally):
+    """The logic bench's checks, with its run folder"""
 
-    def check(self, name, ok, detail):
-        self.cases += 1
-        if not ok:
-            self.failures += 1
-        print(f"logic: {name}: {'ok' if ok else 'FAIL'} ({detail})", flush=True)
+    def __init__(self, folder):
+        super().__init__("logic")
+        self.folder = folder
 
 
 def balanced(ones, length):
