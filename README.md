@@ -44,13 +44,15 @@ The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, wi
 | ibias | out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
 | bit | out | bitstream, ones density (1 + vin / 0.9 V) / 2, valid at the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| rst_n | in | test logic reset, active low and asynchronous, held low through power-up |
+| rst_n | in | reset of the test logic (asynchronous) and the decimator (at the falling clock edge), active low, held low through power-up |
 | count[8:0] | out | test logic: ones counted in the last test window |
 | done | out | test logic: the window has been counted |
 | pass | out | test logic: the count lies in its window |
 | shaped | out | test logic: the judged clocks hold a run of three of the majority bit (second-integrator screen, no margin) |
+| word[23:0] | out | decimator: 24-bit two's-complement word, 2^22 · vin / 0.9 V, saturating |
+| word_valid | out | decimator: high for one clock after each new word, 40 kS/s |
 
-The test logic, `rtl/testcount.sv`, is a standard-cell block on sky130_fd_sc_hd, clocked by clk and fed by bit, rst_n, test_en and test_neg.
+The test logic (`rtl/testcount.sv`) and the decimator (`rtl/decimator.sv`) form one standard-cell block on sky130_fd_sc_hd, `rtl/natdsm_logic.sv`, clocked by clk and fed by bit, rst_n, test_en and test_neg. The flow takes that block through OpenROAD as one design.
 
 ## Results
 
@@ -257,7 +259,7 @@ Both FIR stages share one multiplier-accumulator, which takes a mirrored pair of
 
 The taps come from `design/decimator.py`, which designs them, checks the budgets on the quantized response and writes `rtl/decimator_coefficients.svh` and `natdsm/decimator_coefficients.txt` (`make decimator-coefficients`). `natdsm/decimate.py` is the fixed-point reference, written from the arithmetic rules alone: every sum is exact, each FIR stage rounds half up, and the words saturate.
 
-The decimator bench (`signoff sim signoff/natdsm.toml decimator --corner tt`, about two minutes) checks every word against the reference on full-scale, alternating, step, random and model bitstreams, runs the Icarus reset test, and measures the passband and stopband with tones on the ideal loop. One run at tt gave 0.012 dB of ripple, 93.9 dB of attenuation for inputs from 30 kHz to 1.28 MHz that fold into the band (at 150 kHz) and 65.9 dB for inputs that land at 10 to 20 kHz in the words (at 60.5 kHz). The model bench also passes its -6 dBFS record through the RTL. The words' SNDR differed from the bitstream's by 0.015, 0.019 and -0.001 dB at tt, slow_cold and fast_hot in single `signoff sim` runs, not yet in a CI run.
+The decimator bench (`signoff sim signoff/natdsm.toml decimator --corner tt`, about two minutes) checks every word against the reference on full-scale, alternating, step, random and model bitstreams and measures the passband and stopband with tones on the ideal loop. One run at tt gave 0.012 dB of ripple, 93.9 dB of attenuation for inputs from 30 kHz to 1.28 MHz that fold into the band (at 150 kHz) and 65.9 dB for inputs that land at 10 to 20 kHz in the words (at 60.5 kHz). The model bench also passes its -6 dBFS record through the RTL. The words' SNDR differed from the bitstream's by 0.015, 0.019 and -0.001 dB at tt, slow_cold and fast_hot in single `signoff sim` runs, not yet in a CI run.
 
 ## Using the project
 
@@ -277,7 +279,7 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make decimator-coefficients` (the decimator's taps), `make decimator` (the decimator in Verilator, in `build/decimator`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`, the bitstream's and the words' SNDR), `make words-plot` (`doc/words_spectrum.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make decimator-coefficients` (the decimator's taps), `make decimator` (the decimator in Verilator, in `build/decimator`), `make flow` (the test logic and the decimator through the OpenROAD flow) and `make signoff`.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # natdsm datasheet
 
-natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the SKY130 process. It converts a ±0.9 V differential input in a 10 kHz band with a 2.56 MHz clock (OSR 128) into a bitstream whose ones density is (1 + vin / 0.9 V) / 2. It is the front end of an industrial sensor ADC, and the decimation filter is not part of it. A production test mode passes or fails each die's converter in 290 clocks a polarity with no precision source on the tester.
+natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the SKY130 process. It converts a ±0.9 V differential input in a 10 kHz band with a 2.56 MHz clock (OSR 128) into a bitstream whose ones density is (1 + vin / 0.9 V) / 2. Its decimation filter turns the bitstream into 24-bit words at 40 kS/s, so that the two make an industrial sensor ADC. A production test mode passes or fails each die's converter in 290 clocks a polarity with no precision source on the tester.
 
 ## Features
 
@@ -8,6 +8,7 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
 - 19.5 uVrms or less input-referred noise from 20 Hz to 10 kHz (.noise estimate, extracted first integrator, 125 C)
 - 238 uW from supply and reference at 1.8 V and 27 C
 - 1.62 to 1.98 V supply, -40 to 125 C
+- 24-bit words at 40 kS/s from a sinc4 and two FIR stages, flat within ±0.02 dB to 10 kHz and 90 dB down on every band that folds into it
 - Thermal noise set by the first integrator alone, with the second integrator impedance-scaled by four
 - Built-in test: a resistor string drives ±1/4 full scale through the input resistors, and the test logic counts ones against a window and screens the second integrator
 
@@ -20,12 +21,13 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
      ^                           +--Ra--+------Rb----------+
      |                                  |
      |                                 sum --> StrongARM + SR latch --> bit --> testcount --> count, done, pass, shaped
+     |                                                                      +--> decimator --> word, word_valid
      +--------------- NRZ DAC <--------------------------------------------+
 
  test_en, test_neg --> test string: taps at ±1/4 full scale switched onto inp, inn
 ```
 
-The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (200 kOhm and 6 pF, then 800 kOhm and 1.5 pF), a resistive summer with a1/a2 = 0.85, a StrongARM comparator with an SR latch that decides on the rising clock edge, and an NRZ resistor DAC into the first integrator. The test logic (testcount) is a standard-cell block on sky130_fd_sc_hd.
+The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (200 kOhm and 6 pF, then 800 kOhm and 1.5 pF), a resistive summer with a1/a2 = 0.85, a StrongARM comparator with an SR latch that decides on the rising clock edge, and an NRZ resistor DAC into the first integrator. The test logic (testcount) and the decimation filter (decimator) are one standard-cell block on sky130_fd_sc_hd.
 
 ## Pins
 
@@ -38,11 +40,13 @@ The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (
 | vref | analog in | 0.9 V reference for the DAC and both output common modes; draws 2.3 uA in normal mode and 45 uA more in test mode |
 | ibias | analog out | the board sinks 10 uA from this pin; the pin sits at 0.76 V or more at every corner, so the sink needs at most 0.4 V of compliance |
 | bit | out | bitstream, VDD levels, valid at the falling clock edge |
-| rst_n | in | VDD levels; test logic reset, active low and asynchronous; hold it low through power-up |
+| rst_n | in | VDD levels; reset of the test logic and the decimator, active low; hold it low through power-up. The test logic takes it at once, the decimator at the falling clock edge |
 | count[8:0] | out | ones counted in the last test window |
 | done | out | high when a test window has been counted |
 | pass | out | high when the count lies in its window |
 | shaped | out | high when the judged clocks hold a run of three of the majority bit (second-integrator screen, no margin) |
+| word[23:0] | out | decimated word, two's complement, 2^22 · vin / 0.9 V, saturating at the 24-bit limits; held for 64 clocks |
+| word_valid | out | high for one clock after each new word, 40 kS/s |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -116,6 +120,24 @@ Steps 1 to 3 alone are the specification's test of one polarity. Both polarities
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. rst_n clears every register at once. After test_en rises, or after the synchronised test_neg changes, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1). shaped is high when the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 and passes the window, but at the measured excess delay makes no such run.
 
 Note that shaped has no margin, so it is a screen that your test flow may use and not part of the pass verdict. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no die with a dead x2 reads 1. Good dies read 0 because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 reads 1 once the excess delay reaches 20% of a period. The record Pass rule has the sweep.
+
+## Decimated words
+
+The decimator filters the bitstream in three stages: a sinc4 decimating by 16 to 160 kS/s, a 15-tap half-band FIR decimating by 2, and a 19-tap FIR decimating by 2 to 40 kS/s that also takes out the sinc4's droop of -0.22 dB at 10 kHz. Both FIR stages share one multiplier-accumulator. A word is 2^22 · vin / 0.9 V, so full scale sits at ±2^22 and leaves room for the cascade's overshoot of about 11% on a full-scale step, and the words saturate at the 24-bit limits rather than wrap.
+
+| timing | value |
+|---|---|
+| word rate | 40 kS/s, one word every 64 clocks |
+| word_valid | high for the one clock after each new word |
+| group delay of the signal | 430 clocks (168 us) |
+
+RESPONSE_TABLE
+
+You should read the words, not the bitstream, for these figures. They come from the model with the .noise floor estimate at each corner, its bitstream passed through the decimator's fixed-point reference, which the decimator bench holds equal to the RTL word for word. The noise is the rms of 2,048 words at zero input. The integral nonlinearity is the worst departure of 17 DC levels over ±0.45 V from their least-squares line, each level the mean of 256 words. The sines are 97 cycles in 4,096 words (947 Hz).
+
+SENSOR_TABLE
+
+Small inputs do not behave as a linear converter. At -40 dBFS the odd harmonics reach about -52 dBc, at -60 dBFS the second and third stand at about -29 dBc, and a -80 dBFS sine does not come through at all. A 1-bit second-order loop correlates its quantization error with a small input. In a copy of the tt parameters, the -80 dBFS sine came back to within 2 dB of its level when either the comparator's regeneration time constant or the DAC's delays were set to zero, and stayed away with the integrators' gain raised a hundredfold or the noise floor removed, so the loop's idle pattern locks against the input through the timing of its bit edges. Dither at the quantizer or a third-order loop is the remedy, and neither is built.
 
 ## Model parameters
 
