@@ -235,7 +235,7 @@ You can run one polarity or both:
 
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge. After test_en rises, or after the synchronised test_neg changes while test_en is high, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit (sampled on the falling edge) for 256 clocks, and then asserts done. The counter is held clear while test_en is low. rst_n is asynchronous and clears every register at once, so no verdict can show before a window has been counted. You can release it on any clock. If test_en is already high, as when you keep it high through power-up, the first count starts once the synchronisers have passed test_en, three falling edges after rst_n rises.
 
-shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule`). The transistor records make a longest run of exactly three at tt and slow_cold, and the testmode bench at tt, in one run outside CI, read shaped = 1 at both polarities (7 and 9 runs of three in the judged clocks). You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, 631% apart at tt against a 20% bound).
+shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.3% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule` on the parameter files that the model bench wrote in the CI run of commit d48e797). The transistor records make a longest run of exactly three at tt and slow_cold, and the testmode bench at tt, in one run outside CI, read shaped = 1 at both polarities (7 and 9 runs of three in the judged clocks). You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, 631% apart at tt against a 20% bound).
 
 ## Decimation filter
 

@@ -119,7 +119,7 @@ Steps 1 to 3 alone are the specification's test of one polarity. Both polarities
 
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge, and the counter is cleared while test_en is low. rst_n clears every register at once. After test_en rises, or after the synchronised test_neg changes, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit for 256 clocks and then asserts done, 290 clocks after the pin change. pass is high when the count lies in the window (154 to 166 at test_neg = 0, 90 to 102 at test_neg = 1). shaped is high when the 287 judged clocks hold at least one run of three or more of the majority bit (ones at test_neg = 0, zeros at test_neg = 1). A die with a dead second integrator is a first-order loop, which still counts 160 and 96 and passes the window, but at the measured excess delay makes no such run.
 
-Note that shaped has no margin, so it is a screen that your test flow may use and not part of the pass verdict. In the model sweep at the measured excess delay, 0.7% of good dies read shaped = 0 and no die with a dead x2 reads 1. Good dies read 0 because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 reads 1 once the excess delay reaches 20% of a period. The record Pass rule has the sweep.
+Note that shaped has no margin, so it is a screen that your test flow may use and not part of the pass verdict. In the model sweep at the measured excess delay, 0.3% of good dies read shaped = 0 and no die with a dead x2 reads 1. Good dies read 0 because a second-order loop can settle into the first-order loop's pattern at a DC input, and a dead x2 reads 1 once the excess delay reaches 20% of a period. The record Pass rule has the sweep.
 
 ## Decimated words
 
