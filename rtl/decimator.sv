@@ -34,6 +34,8 @@ module decimator (
     // sinc4 by 16
     logic [CIC_WIDTH-1:0]          integrator [4];
     logic [CIC_WIDTH-1:0]          comb [4];
+    logic [CIC_WIDTH-1:0]          partial [4];
+    logic [CIC_WIDTH-1:0]          remainder [5];
     logic [CIC_WIDTH-1:0]          integrated [4];
     logic [CIC_WIDTH-1:0]          differenced [5];
     logic signed [SAMPLE_WIDTH-1:0] sample;
@@ -53,12 +55,17 @@ module decimator (
     logic signed [PRODUCT_WIDTH-1:0]     product;
     logic signed [ACCUMULATOR_WIDTH-1:0] accumulator, total, middle, rounded, saturated;
 
-    // Integrate each bit through all four stages at once, and difference at the output rate
+    // Integrate each bit through all four stages at once, and difference at the output rate.
+    // Every sum is formed from the registers alone and the bit only picks it or its increment,
+    // because the bit arrives late in the cycle and a carry chain through all eight stages after it
+    // missed setup by 11 ns.
     always_comb begin
-        integrated[0] = integrator[0] + {{(CIC_WIDTH - 1){1'b0}}, bit_in};
-        for (int k = 1; k < 4; k++) integrated[k] = integrator[k] + integrated[k - 1];
-        differenced[0] = integrated[3];
-        for (int k = 0; k < 4; k++) differenced[k + 1] = differenced[k] - comb[k];
+        partial[0] = integrator[0];
+        for (int k = 1; k < 4; k++) partial[k] = integrator[k] + partial[k - 1];
+        remainder[0] = partial[3];
+        for (int k = 0; k < 4; k++) remainder[k + 1] = remainder[k] - comb[k];
+        for (int k = 0; k < 4; k++) integrated[k] = bit_in ? partial[k] + 1'b1 : partial[k];
+        for (int k = 0; k < 5; k++) differenced[k] = bit_in ? remainder[k] + 1'b1 : remainder[k];
     end
 
     // The difference lies in 0 to 65536, so taking off midscale leaves a 17-bit signed sample
