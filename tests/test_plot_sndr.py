@@ -18,11 +18,15 @@ def executable():
 
 
 def test_sweep_rises_with_level_and_overloads(tmp_path):
-    sndr, sqnr = plot_sndr.sweep(TYPICAL, str(tmp_path), [-40, -6, 0])
-    print(f"plot_sndr: SNDR {sndr.round(1)} dB, SQNR {sqnr.round(1)} dB", flush=True)
+    sndr, sqnr, words = plot_sndr.sweep(TYPICAL, str(tmp_path), [-40, -6, 0])
+    print(f"plot_sndr: SNDR {sndr.round(1)} dB, SQNR {sqnr.round(1)} dB, words {words.round(1)} dB", flush=True)
     assert sndr[1] > sndr[0] + 25
     assert sndr[2] < sndr[1] - 10
     assert sqnr[1] > sndr[1]
+
+    # The words keep the bitstream's SNDR within the decimator's budget below overload
+    assert abs(words[1] - sndr[1]) < 0.3
+    assert abs(words[0] - sndr[0]) < 0.3
 
 
 def test_script_rejects_garbled_parameters(tmp_path):
