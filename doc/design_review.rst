@@ -215,7 +215,7 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F4
      - The test logic's flow accepted an infinite slack (1e39) when the clock port was not found.
      - Serious
-     - The flow's report reader refuses a slack that is not finite or exceeds a period, a clock that misses a register, and any check_setup warning (unconstrained endpoints, unclocked registers, inputs without a delay). It takes the test logic and the decimator through the flow together.
+     - The flow's report reader refuses a slack that is not finite or exceeds a period, a clock that misses a register, and any check_setup warning (unconstrained endpoints, unclocked registers, inputs without a delay).
      - ``tests/test_flow.py`` (a report made with the clock's port left out, and edited reports); the ``flow`` bench in the CI run named in the README.
    * - F5
      - Power-up with test_en high showed a false verdict (done and pass high, count 171 until clock 302).

@@ -1,13 +1,12 @@
-# natdsm logic on sky130hd
+# testcount on sky130hd
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = natdsm_logic
-export DESIGN_NICKNAME = natdsm_logic
+export DESIGN_NAME = testcount
+export DESIGN_NICKNAME = testcount
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/natdsm_logic.sv $(FLOW_DIR)/../rtl/testcount.sv $(FLOW_DIR)/../rtl/decimator.sv
-export VERILOG_INCLUDE_DIRS = $(FLOW_DIR)/../rtl
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/testcount.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,5 +1,5 @@
-# natdsm logic timing
-current_design natdsm_logic
+# testcount timing
+current_design testcount
 
 # 2.56 MHz in use, constrained at 10 MHz for margin
 set period 100.0

@@ -1,4 +1,4 @@
-"""The test counter and the decimation filter through the OpenROAD flow on sky130hd"""
+"""testcount through the OpenROAD flow on sky130hd, with route violations and corner slacks"""
 import glob
 import json
 import math
@@ -11,7 +11,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "constraint.sdc")
-DESIGN = "natdsm_logic"
+DESIGN = "testcount"
 VARIANT = "base"
 DERATE = 0.05
 CORNERS = {

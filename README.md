@@ -52,7 +52,7 @@ The top level is `top/natdsm.spice`; each cell is one subcircuit in `cells/`, wi
 | word[23:0] | out | decimator: 24-bit two's-complement word, 2^22 · vin / 0.9 V, saturating |
 | word_valid | out | decimator: high for one clock after each new word, 40 kS/s |
 
-The test logic (`rtl/testcount.sv`) and the decimator (`rtl/decimator.sv`) form one standard-cell block on sky130_fd_sc_hd, `rtl/natdsm_logic.sv`, clocked by clk and fed by bit, rst_n, test_en and test_neg. The flow takes that block through OpenROAD as one design.
+The test logic (`rtl/testcount.sv`) and the decimator (`rtl/decimator.sv`) are standard-cell logic on sky130_fd_sc_hd, clocked by clk and fed by bit, rst_n, test_en and test_neg. The flow takes the test logic through OpenROAD. The decimator synthesises in Yosys (6,420 cells), but its detailed route did not finish in the flow bench's 30 minutes on one thread, so its place and route stays on the pending list.
 
 ## Results
 
@@ -82,6 +82,10 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit d48
 | flow_hold_slow | ≥ 0 | 0.618 |  |  | ns | flow | logic |
 | flow_setup_fast | ≥ 0 | 7.705 |  |  | ns | flow | logic |
 | flow_hold_fast | ≥ 0 | 0.1822 |  |  | ns | flow | logic |
+| decimator_bench | ≤ 0 |  |  |  | failures | decimator | logic |
+| decimator_ripple | ≤ 0.02 |  |  |  | dB | decimator | logic and ideal loop |
+| decimator_stopband | ≥ 90 |  |  |  | dB | decimator | logic and ideal loop |
+| decimator_sndr_loss | -0.3 to 0.3 |  |  |  | dB | model | model and logic |
 | startup_cm | ≤ 50 | 8.85 | 10.77 | 11.6 | mV | startup | extracted integrators |
 | startup_x2_swing | ≥ 0.5 | 0.911 | 0.641 | 1.456 | ratio | startup | extracted integrators |
 | startup_decision | ≤ 20 | 1.36 | 1.896 | 1.349 | ns | startup | extracted integrators |
@@ -279,7 +283,7 @@ To run the tests of the measurement, loop and sizing code:
 
     make test
 
-Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`, the bitstream's and the words' SNDR), `make words-plot` (`doc/words_spectrum.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make decimator-coefficients` (the decimator's taps), `make decimator` (the decimator in Verilator, in `build/decimator`), `make flow` (the test logic and the decimator through the OpenROAD flow) and `make signoff`.
+Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make sizes` (device tables), `make loop-sweep` (rewrites `doc/loop_sweep.md` from the OTA swing measured by `loop1` at slow_cold, which `natdsm/loop.py` records) `make crossings` (the block benches at slow_hot and fast_cold, recorded in `doc/crossings.md`), `make layout` (the integrators' GDS in `build/gds`, drawn by `layout/integrator1.tcl` and `layout/integrator2.tcl` with Magic's device generators and the procedures of `layout/draw.tcl`), `make netlist` (Magic's extraction of them with exact parallel copies merged by `natdsm/merge.py`, in `build/netlist`, which sign-off simulates), `make layout-png` (`doc/integrator1_layout.png` and `doc/integrator2_layout.png`), `make spectrum-png` (`doc/spectrum.png` from a sign-off run's sine records at tt), `make noise-plot` (`doc/noise_density.png`), `make model` (the real-number model in `build/model`), `make sndr-plot` (`doc/sndr_amplitude.png`, the bitstream's and the words' SNDR), `make words-plot` (`doc/words_spectrum.png`), `make pass-rule` (the model sweep in `doc/pass_rule.md`), `make decimator-coefficients` (the decimator's taps), `make decimator` (the decimator in Verilator, in `build/decimator`), `make flow` (the test logic through the OpenROAD flow) and `make signoff`.
 
 ## Documents
 

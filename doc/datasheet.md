@@ -27,7 +27,7 @@ natdsm is a second-order, 1-bit, continuous-time delta-sigma modulator for the S
  test_en, test_neg --> test string: taps at ±1/4 full scale switched onto inp, inn
 ```
 
-The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (200 kOhm and 6 pF, then 800 kOhm and 1.5 pF), a resistive summer with a1/a2 = 0.85, a StrongARM comparator with an SR latch that decides on the rising clock edge, and an NRZ resistor DAC into the first integrator. The test logic (testcount) and the decimation filter (decimator) are one standard-cell block on sky130_fd_sc_hd.
+The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (200 kOhm and 6 pF, then 800 kOhm and 1.5 pF), a resistive summer with a1/a2 = 0.85, a StrongARM comparator with an SR latch that decides on the rising clock edge, and an NRZ resistor DAC into the first integrator. The test logic (testcount) and the decimation filter (decimator) are standard-cell logic on sky130_fd_sc_hd. The test logic is placed and routed; the decimator is synthesised but not yet routed.
 
 ## Pins
 

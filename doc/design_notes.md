@@ -212,3 +212,5 @@ Figures in this section come from `design/decimator.py` (the quantized taps) and
 **A 1.27 MHz tone read 38 dB.** The loop mixes a tone near half the clock with its own pattern there, so the bitstream itself holds the product at the alias frequency (-68 dB at 9.99 kHz, against -30 dB for the tone), and the filter passes it like any signal in the band. The bench now takes the bitstream's content at the alias frequency off the words, times the filter's gain there. Taken over the same record, the subtraction left a floor at -84 dB, because the window does not commute with a filter 861 bits long. Taken over the bits 367 bits earlier (the filter's 430-bit delay, less the 63 bits from a word's first bit to its last), 1.27 MHz reads 119.7 dB (the folded noise) and 150 kHz reads 93.94 dB, as the taps give.
 
 **Setup slack of -11 ns in the flow.** With the decimator beside the test logic, the flow's global-route repair reported a worst setup slack of -11.0 ns into the half-band delay line, on the constraint's 10 MHz clock. The bit arrives 40 ns after the rising edge and is taken at the falling edge, so a path from bit_in has 10 ns, and the sinc4 sent it through four integrator adders and four comb subtractors in one cycle. Every sum is now formed from the registers alone, and the bit only picks each sum or its increment. The words are unchanged: the decimator bench gave 0 failures against the reference on the new RTL.
+
+**The decimator's route did not finish in the flow bench.** With the test logic and the decimator as one flow design (6,785 cells after CTS, 30% utilisation, no setup or hold violation after CTS), detailed route started with 3,214 violations and held 1,680 after its third optimisation iteration, each about 5 minutes on the one thread that the bench runs, and the flow bench stopped at its 30-minute limit (`signoff sim signoff/natdsm.toml flow --corner tt`, outside CI). The flow takes the test logic alone again, and the decimator's place and route is on the pending list.
