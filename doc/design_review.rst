@@ -46,7 +46,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - A die with a dead second integrator still counts 160 and 96.
      - Moderate
      - The test logic reports a run check (see S2), and start-up rows catch a dead or misbiased OTA2.
-     - Planted fault ``ib2_open`` on row ``startup_x2_swing``, and the same patch as ``ib2_open_pass`` on the test logic's row ``testmode_logic_pass_pos``, at every corner. The check's margin is D3.
+     - Planted fault ``ib2_open`` on row ``startup_x2_swing``, and the same patch as ``ib2_open_model`` on row ``model_x2_rms``, at every corner in the CI run named in the README. The run check is the output shaped, with no margin (D3, G2).
    * - R8
      - A test_en held high through power-up leaves the counter unknown.
      - Moderate
@@ -71,7 +71,7 @@ The plan was reviewed twice before and during the first transistor version. Each
      - If OTA2's CMFB latches at a wrong level, x1 alone closes a first-order loop, the bit toggles, and start-up settles to the wrong level.
      - Serious
      - Start-up is judged against VREF and against the ideal loop's x2 swing, at every corner.
-     - Rows ``startup_cm`` (50 mV at most) and ``startup_x2_swing`` (0.5 at least). The planted fault ``ib2_open`` fails ``startup_x2_swing`` at every corner in the CI run named in the README (ratios 0.102, 0.070 and 0.474 at tt, slow_cold and fast_hot, with the extracted integrator1). With the schematic integrator1, fast_hot had passed at 0.62, where the unbiased OTA2 runs on leakage; the margin there is still thin, and the same dead x2 fails the pass row at every corner (fault ``ib2_open_pass``).
+     - Rows ``startup_cm`` (50 mV at most) and ``startup_x2_swing`` (0.5 at least). The planted fault ``ib2_open`` fails ``startup_x2_swing`` at every corner in the CI run named in the README (ratios 0.105, 0.070 and 0.412 at tt, slow_cold and fast_hot, with both integrators extracted). With the schematic integrator1, fast_hot had passed at 0.62, where the unbiased OTA2 runs on leakage; the margin there is still thin, and the same dead x2 fails ``model_x2_rms`` at every corner (fault ``ib2_open_model``).
    * - S2
      - A die with a dead x2 gets pass = 1 because pass is defined by the count window alone.
      - Serious
@@ -185,8 +185,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - E3
      - The pass rule is never judged on transistors.
      - Serious
-     - testcount runs through d_cosim in the transistor testmode bench. Rows hold pass at 1 for both polarities, done, and the logic's count against the waveform's, at every corner, and the fault ``ib2_open_pass`` is aimed at the pass row. No row holds the statistic's margin, because the rule has none (D3).
-     - ``testmode`` at every corner; fault ``ib2_open_pass``.
+     - testcount runs through d_cosim in the transistor testmode bench. Rows hold pass at 1 for both polarities, done, and the logic's count against the waveform's, at every corner, and pass is now the count against its window (G2), so the dead-x2 fault ``ib2_open_model`` aims at ``model_x2_rms``. No row holds shaped, because the screen has no margin (D3).
+     - ``testmode`` at every corner; fault ``ib2_open_model``.
    * - E4
      - The count agreement cannot fail for anything that sets SNDR.
      - Serious

@@ -56,17 +56,17 @@ The test logic (`rtl/testcount.sv`) and the decimator (`rtl/decimator.sv`) are s
 
 ## Results
 
-The figures below come from one CI run: `.ci/run` in a clean clone of commit d48e797 with an empty HOME, started on 24 December 2026, which ended SIGNOFF PASS for all three configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1, loop2 and noise use both integrators extracted from their layouts (capacitance only, exact parallel copies merged by `make netlist`) with every other block as a transistor schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrators, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
+The figures below come from one CI run: `.ci/run` in a clean clone of commit 17094af with an empty HOME, started on 24 December 2026, which ended SIGNOFF PASS for all three configurations with the items of `signoff/pending` printed. The corners are those of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The netlist column says what was simulated. Every whole-modulator bench, loop1, loop2 and noise use both integrators extracted from their layouts (capacitance only, exact parallel copies merged by `make netlist`) with every other block as a transistor schematic, and the block benches (dac, comparator, summer, bias, teststring) are schematics. The model rows run the real-number model with parameters measured at the corner on the extracted integrators, and the logic rows run the test logic in Verilator, Icarus and the OpenROAD flow. The noise row is a .noise estimate at 125 C with each corner's process and supply. The offset row gives mean - 3 sigma / mean + 3 sigma of 20 mismatch samples. Stretch rows are left out. `doc/datasheet.md` gives the same results as electrical characteristics.
 
 | row | limit | tt | slow_cold | fast_hot | unit | bench | netlist |
 |---|---|---|---|---|---|---|---|
 | sine_tt | ≥ 76 | 85.72 |  |  | dB | sine | extracted integrators |
 | tone_gain | -0.5 to 0.5 | -0.005 | 0.003 | -0.008 | dB | tone | extracted integrators |
 | testmode_pos | 154 to 166 | 160 | 159 | 160 | ones of 256 | testmode | extracted integrators |
-| testmode_neg | 90 to 102 | 97 | 96 | 96 | ones of 256 | testmode | extracted integrators |
+| testmode_neg | 90 to 102 | 97 | 97 | 96 | ones of 256 | testmode | extracted integrators |
 | offset | -15 to 15 | -9.438 / 10.67 | -9.465 / 10.7 | -10.3 / 11.75 | mV | offset | extracted integrators |
 | model_agreement_pos | ≤ 3 | 0 | 1 | 0 | counts | testmode | extracted integrators |
-| model_agreement_neg | ≤ 3 | 1 | 0 | 0 | counts | testmode | extracted integrators |
+| model_agreement_neg | ≤ 3 | 1 | 1 | 0 | counts | testmode | extracted integrators |
 | sndr | ≥ 72 | 82.12 | 82.17 | 81.89 | dB | model, parameters from the extracted integrators | model |
 | noise | ≤ 30 | 19.27 | 19.46 | 19.29 | uVrms | noise | extracted integrators |
 | pm_integrator1 | ≥ 55 | 76.82 | 85.87 | 68.09 | deg | loop1 | extracted integrators |
@@ -78,14 +78,14 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit d48
 | logic_bench | ≤ 0 | 0 |  |  | failures | logic | logic |
 | logic_reset | ≤ 0 | 0 |  |  | outputs | logic | logic |
 | flow_route | ≤ 0 | 0 |  |  | violations | flow | logic |
-| flow_setup_slow | ≥ 0 | 4.34 |  |  | ns | flow | logic |
-| flow_hold_slow | ≥ 0 | 0.618 |  |  | ns | flow | logic |
-| flow_setup_fast | ≥ 0 | 7.705 |  |  | ns | flow | logic |
-| flow_hold_fast | ≥ 0 | 0.1822 |  |  | ns | flow | logic |
-| decimator_bench | ≤ 0 |  |  |  | failures | decimator | logic |
-| decimator_ripple | ≤ 0.02 |  |  |  | dB | decimator | logic and ideal loop |
-| decimator_stopband | ≥ 90 |  |  |  | dB | decimator | logic and ideal loop |
-| decimator_sndr_loss | -0.3 to 0.3 |  |  |  | dB | model | model and logic |
+| flow_setup_slow | ≥ 0 | 4.893 |  |  | ns | flow | logic |
+| flow_hold_slow | ≥ 0 | 0.5748 |  |  | ns | flow | logic |
+| flow_setup_fast | ≥ 0 | 7.821 |  |  | ns | flow | logic |
+| flow_hold_fast | ≥ 0 | 0.1744 |  |  | ns | flow | logic |
+| decimator_bench | ≤ 0 | 0 |  |  | failures | decimator | logic |
+| decimator_ripple | ≤ 0.02 | 0.012 |  |  | dB | decimator | logic and ideal loop |
+| decimator_stopband | ≥ 90 | 93.9 |  |  | dB | decimator | logic and ideal loop |
+| decimator_sndr_loss | -0.3 to 0.3 | 0.015 | 0.019 | -0.001 | dB | model | model and logic |
 | startup_cm | ≤ 50 | 8.85 | 10.77 | 11.6 | mV | startup | extracted integrators |
 | startup_x2_swing | ≥ 0.5 | 0.911 | 0.641 | 1.456 | ratio | startup | extracted integrators |
 | startup_decision | ≤ 20 | 1.36 | 1.896 | 1.349 | ns | startup | extracted integrators |
@@ -95,12 +95,12 @@ The figures below come from one CI run: `.ci/run` in a clean clone of commit d48
 | testmode_logic_done | ≥ 1 | 1 | 1 | 1 | flag | testmode | extracted integrators |
 | testmode_logic_count_pos | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrators |
 | testmode_logic_count_neg | ≤ 0 | 0 | 0 | 0 | counts | testmode | extracted integrators |
-| model_x1_rms | ≤ 6 | 0.679 | 3.489 | 1.343 | % | testmode | extracted integrators |
-| model_x2_rms | ≤ 20 | 3.857 | 5.637 | 8.982 | % | testmode | extracted integrators |
-| replay_x1 | ≤ 1 | 0.072 | 0.282 | 0.153 | % | testmode | model and extracted integrators |
-| replay_x2 | ≤ 3 | 0.926 | 1.447 | 0.772 | % | testmode | model and extracted integrators |
-| replay_x1_tau_long | ≥ 1 | 7.23 | 5.022 | 8.032 | % | testmode | model and extracted integrators |
-| replay_x2_tau_long | ≥ 3 | 39.83 | 12.24 | 45.96 | % | testmode | model and extracted integrators |
+| model_x1_rms | ≤ 6 | 0.679 | 2.596 | 1.343 | % | testmode | extracted integrators |
+| model_x2_rms | ≤ 20 | 3.856 | 1.469 | 8.984 | % | testmode | extracted integrators |
+| replay_x1 | ≤ 1 | 0.071 | 0.285 | 0.153 | % | testmode | model and extracted integrators |
+| replay_x2 | ≤ 3 | 0.926 | 1.547 | 0.772 | % | testmode | model and extracted integrators |
+| replay_x1_tau_long | ≥ 1 | 7.23 | 5.041 | 8.032 | % | testmode | model and extracted integrators |
+| replay_x2_tau_long | ≥ 3 | 39.83 | 13.74 | 45.96 | % | testmode | model and extracted integrators |
 | sine_replay_x1 | ≤ 1 | 0.08 |  |  | % | sine | model and extracted integrators |
 | sine_replay_x2 | ≤ 3 | 0.799 |  |  | % | sine | model and extracted integrators |
 | crossover_integrator1 | ≥ 8 | 11.63 | 14.93 | 9.853 | MHz | loop1 | extracted integrators |
@@ -187,27 +187,21 @@ Each planted fault was caught in that run:
 | fault | patch | row that fails |
 |---|---|---|
 | ib2_open | OTA2's bias net misspelt, a dead second integrator | startup_x2_swing (ratio 0.105, 0.070 and 0.412 at tt, slow_cold and fast_hot) |
-| ib2_open_pass | the same | testmode_logic_pass_pos (pass read 0 at every corner) |
+| ib2_open_model | the same | model_x2_rms (631, 672 and 159% at tt, slow_cold and fast_hot), while pass read 1 and shaped 0 |
 | rin_contact | the via1 at the left-end joints of the p resistor chains left out of the layout script | lvs (integrator1) |
 | x2n_via | the x2n link across integrator2 started on the x2p trunk, so it has no via to its own | lvs (integrator2) |
 | c2_unscaled | C2 drawn and netlisted as C1's six 1 pF units, in the schematic and the floorplan, so tau2 is four times too long | sndr (68.45, 68.01 and 70.66 dB at tt, slow_cold and fast_hot) |
-| testcount_no_restart | the test logic restarts only when test_en rises | logic_bench (19 failures) |
-
-c2_unscaled is built through `make netlist`, so every bench simulates the patched cell's extraction. The patched cell passes DRC and LVS, as a real slip would: `signoff run signoff/integrator2.toml --only drc,lvs` on a patched copy of commit 59d1275 passed both.
-
-Since that run, pass has become the count against its window, which a dead second integrator passes, so ib2_open_pass has become ib2_open_model, aimed at model_x2_rms. Three logic faults were added, and testcount_no_restart was rewritten for the new RTL. Each of these was planted in a copy of the project and caught with one bench at tt, outside CI, and the same bench passed without it:
-
-| fault | patch | row that fails |
-|---|---|---|
-| ib2_open_model | OTA2's bias net misspelt, a dead second integrator | model_x2_rms (631.1% against 3.9% without it, tt), with pass at 1 and shaped at 0 for both polarities |
 | testcount_no_restart | the test logic restarts only when test_en rises | logic_bench (75 failures) |
 | testcount_window_runs | runs of the majority bit tracked only inside the 256-clock window | logic_bench (14 failures) |
 | testcount_last_run | a run of three that ends on the last judged clock dropped | logic_bench (2 failures) |
 | testcount_last_restart | a restart on the last judged clock ignored, so done rises with the old polarity's verdict | logic_bench (4 failures) |
+| halfband_carry | the half-band pre-adder one bit too narrow, so a carry is dropped | decimator_bench (5 failures) |
+
+c2_unscaled is built through `make netlist`, so every bench simulates the patched cell's extraction. The patched cell passes DRC and LVS, as a real slip would: `signoff run signoff/integrator2.toml --only drc,lvs` on a patched copy of commit 59d1275 passed both. A dead second integrator still counts 160 and 96 and passes the window, so the fault that once aimed at pass now aims at model_x2_rms.
 
 ## CI time
 
-The CI run took 30.6 minutes on this machine's 8 cores and 161 minutes of CPU. The setup (packages, gm/ID tables, sizes, both layouts, merged netlists, model and `make test`) took 2.4 minutes, and each integrator's sign-off about a minute beside natdsm's. natdsm's rows took 21.8 minutes and its planted faults 6.4 minutes after them. The critical path is natdsm's four sine records at tt, 21.5 minutes each on one thread, against 15.3 minutes with the integrator2 schematic, because the extracted cell adds its wiring nodes and capacitors to every time step.
+The CI run took 37.3 minutes on this machine's 8 cores and 192 minutes of CPU. The setup (packages, gm/ID tables, sizes, both layouts, merged netlists, model and `make test`) took 3.1 minutes, and each integrator's sign-off about a minute beside natdsm's. natdsm's rows took 24.2 minutes and its eight planted faults 10.1 minutes after them. The critical path is natdsm's four sine records at tt, 23 to 24 minutes each on one thread (15.3 minutes with the integrator2 schematic), then the faults, of which ib2_open_model's three testmode runs are the longest. The run is 7 minutes over the half hour aimed at. The extracted integrator2 costs 6 to 8 of them through the sine records, and the four logic faults and the decimator's fault about 4 more. The records are the specification's, so they were not shortened.
 
 ## Test mode
 
@@ -239,7 +233,7 @@ You can run one polarity or both:
 
 test_en and test_neg pass two-flop synchronisers clocked on the falling edge. After test_en rises, or after the synchronised test_neg changes while test_en is high, the logic clears done, pass and shaped, waits 32 clocks, counts ones of bit (sampled on the falling edge) for 256 clocks, and then asserts done. The counter is held clear while test_en is low. rst_n is asynchronous and clears every register at once, so no verdict can show before a window has been counted. You can release it on any clock. If test_en is already high, as when you keep it high through power-up, the first count starts once the synchronisers have passed test_en, three falling edges after rst_n rises.
 
-shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.3% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule` on the parameter files that the model bench wrote in the CI run of commit d48e797). The transistor records make a longest run of exactly three at tt and slow_cold, and the testmode bench at tt, in one run outside CI, read shaped = 1 at both polarities (7 and 9 runs of three in the judged clocks). You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, 631% apart at tt against a 20% bound).
+shaped screens the second integrator and has no margin, so no sign-off row holds it. A die whose second integrator is dead is a first-order loop, which still counts 160 and 96 and passes the window. A good die, however, can settle at a DC input into the evenly spread pattern of a first-order loop, and then gives exactly the bits of a dead one. In the model sweep at the measured excess delay, 0.3% of good dies read shaped = 0 and no dead second integrator reads 1 (the record Pass rule, from `make pass-rule` on the parameter files that the model bench wrote in the CI run of commit d48e797). Earlier transistor records made a longest run of exactly three at tt and slow_cold. In the CI run named under Results the testmode bench read shaped = 1 at both polarities at every corner. You decide what your test flow does with shaped. In sign-off a dead second integrator is caught where there is margin, by the model's x2 rms against the transistors' (row model_x2_rms, fault ib2_open_model under Faults).
 
 ## Decimation filter
 
@@ -263,7 +257,7 @@ Both FIR stages share one multiplier-accumulator, which takes a mirrored pair of
 
 The taps come from `design/decimator.py`, which designs them, checks the budgets on the quantized response and writes `rtl/decimator_coefficients.svh` and `natdsm/decimator_coefficients.txt` (`make decimator-coefficients`). `natdsm/decimate.py` is the fixed-point reference, written from the arithmetic rules alone: every sum is exact, each FIR stage rounds half up, and the words saturate.
 
-The decimator bench (`signoff sim signoff/natdsm.toml decimator --corner tt`, about two minutes) checks every word against the reference on full-scale, alternating, step, random and model bitstreams and measures the passband and stopband with tones on the ideal loop. One run at tt gave 0.012 dB of ripple, 93.9 dB of attenuation for inputs from 30 kHz to 1.28 MHz that fold into the band (at 150 kHz) and 65.9 dB for inputs that land at 10 to 20 kHz in the words (at 60.5 kHz). The model bench also passes its -6 dBFS record through the RTL. The words' SNDR differed from the bitstream's by 0.015, 0.019 and -0.001 dB at tt, slow_cold and fast_hot in single `signoff sim` runs, not yet in a CI run.
+The decimator bench (`signoff sim signoff/natdsm.toml decimator --corner tt`, about two minutes) checks every word against the reference on full-scale, alternating, step, random and model bitstreams and measures the passband and stopband with tones on the ideal loop. In the CI run named under Results it gave 0.012 dB of ripple, 93.9 dB of attenuation for inputs from 30 kHz to 1.28 MHz that fold into the band (at 150 kHz) and 65.9 dB for inputs that land at 10 to 20 kHz in the words (at 60.5 kHz), which a stretch row prints and the pending list holds. The model bench also passes its -6 dBFS record through the RTL, and in the same run the words' SNDR differed from the bitstream's by 0.015, 0.019 and -0.001 dB at tt, slow_cold and fast_hot. The Icarus reset test of the decimator runs in the logic bench and adds to its reset_unknowns figure.
 
 ## Using the project
 

@@ -63,7 +63,7 @@ The loop filter is CIFF: two active-RC integrators with a 1.2 us time constant (
 
 ## Electrical characteristics
 
-All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit d48e797, started 24 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from both integrators extracted from their layouts (exact parallel copies merged) with every other block as a schematic, except where the source says schematic.
+All figures come from the CI run named in the README (`.ci/run` in a clean clone of commit 17094af, started 24 December 2026). Typical is tt (1.8 V, 27 C), and min and max are taken over tt, slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Transistor figures are from both integrators extracted from their layouts (exact parallel copies merged) with every other block as a schematic, except where the source says schematic.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -96,8 +96,10 @@ All figures come from the CI run named in the README (`.ci/run` in a clean clone
 | comparator regeneration time constant | | 50.2 | 52.3 | 60.4 | ps | schematic |
 | DAC switch on-resistance | high and low side | 594.9 | 665.2 | 898.6 | Ohm | schematic |
 | ibias pin voltage | 10 uA sink | 0.76 | 1.11 | 1.50 | V | schematic |
-| test logic setup slack | 2.56 MHz clock constrained at 10 MHz, 5% derate | 4.340 | | 7.705 | ns | logic, slow and fast corners |
-| test logic hold slack | | 0.182 | | 0.618 | ns | logic, slow and fast corners |
+| test logic setup slack | 2.56 MHz clock constrained at 10 MHz, 5% derate | 4.893 | | 7.821 | ns | logic, slow and fast corners |
+| test logic hold slack | | 0.174 | | 0.575 | ns | logic, slow and fast corners |
+| test logic area | standard cells, after routing | | 1,872 | | um2 | logic |
+| test logic power | at the constraint's 10 MHz clock and the flow's default activity | | 33.0 | | uW | logic |
 
 ## Test mode
 
@@ -131,13 +133,48 @@ The decimator filters the bitstream in three stages: a sinc4 decimating by 16 to
 | word_valid | high for the one clock after each new word |
 | group delay of the signal | 430 clocks (168 us) |
 
-RESPONSE_TABLE
+| filter response | value |
+|---|---|
+| passband ripple, 500 Hz to 10 kHz | ±0.012 dB |
+| attenuation of inputs from 30 kHz to 1.28 MHz that fold into 0 to 10 kHz | 93.9 dB or more |
+| attenuation of inputs from 50 to 70 kHz, which land at 10 to 20 kHz | 65.9 dB or more |
 
-You should read the words, not the bitstream, for these figures. They come from the model with the .noise floor estimate at each corner, its bitstream passed through the decimator's fixed-point reference, which the decimator bench holds equal to the RTL word for word. The noise is the rms of 2,048 words at zero input. The integral nonlinearity is the worst departure of 17 DC levels over ±0.45 V from their least-squares line, each level the mean of 256 words. The sines are 97 cycles in 4,096 words (947 Hz).
+The filter response comes from the decimator bench, tones on the ideal loop's bitstream through the RTL, in the CI run named under Electrical characteristics.
 
-SENSOR_TABLE
+You should read the words, not the bitstream, for these figures. They come from the model bench in the CI run named under Electrical characteristics, the model with the .noise floor estimate at each corner, its bitstream passed through the decimator's fixed-point reference, which the decimator bench holds equal to the RTL word for word. The noise is the rms of 2,048 words at zero input. The integral nonlinearity is the worst departure of 17 DC levels over ±0.45 V from their least-squares line, each level the mean of 256 words. The sines are 97 cycles in 4,096 words (947 Hz).
 
-Small inputs do not behave as a linear converter. At -40 dBFS the odd harmonics reach about -52 dBc, at -60 dBFS the second and third stand at about -29 dBc, and a -80 dBFS sine does not come through at all. A 1-bit second-order loop correlates its quantization error with a small input. In a copy of the tt parameters, the -80 dBFS sine came back to within 2 dB of its level when either the comparator's regeneration time constant or the DAC's delays were set to zero, and stayed away with the integrators' gain raised a hundredfold or the noise floor removed, so the loop's idle pattern locks against the input through the timing of its bit edges. Dither at the quantizer or a third-order loop is the remedy, and neither is built.
+| figure | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| words' SNDR, -6 dBFS 1 kHz | 82.10 | 82.15 | 81.90 | dB |
+| words' SNDR less the bitstream's | 0.015 | 0.019 | -0.001 | dB |
+| noise at zero input | 22.6 | 19.7 | 23.9 | uVrms |
+| noise at zero input, bits of the 1.8 V range | 16.28 | 16.48 | 16.20 | bits |
+| integral nonlinearity, DC over ±0.45 V | 24.4 | 21.8 | 23.8 | uV |
+| integral nonlinearity, of the 1.8 V range | 13.5 | 12.1 | 13.2 | ppm |
+| gain error of the DC line | -0.191 | -0.126 | -0.213 | % |
+| offset of the DC line | 3.1 | 9.2 | 1.1 | uV |
+| -20 dBFS sine: gain | -0.01 | -0.01 | -0.02 | dB |
+| -20 dBFS sine: HD2, HD3 | -94.6, -89.8 | -90.0, -82.0 | -94.9, -85.9 | dBc |
+| -20 dBFS sine: worst of HD2 to HD9 | -88.6 | -82.0 | -82.5 | dBc |
+| -20 dBFS sine: largest in-band spur | -85.6 | -82.0 | -82.5 | dBc |
+| -20 dBFS sine: SNDR | 68.1 | 67.3 | 67.7 | dB |
+| -40 dBFS sine: gain | -0.01 | 0.00 | -0.02 | dB |
+| -40 dBFS sine: HD2, HD3 | -65.0, -52.8 | -58.6, -64.5 | -71.9, -55.8 | dBc |
+| -40 dBFS sine: worst of HD2 to HD9 | -52.2 | -54.0 | -52.0 | dBc |
+| -40 dBFS sine: largest in-band spur | -52.2 | -52.4 | -52.0 | dBc |
+| -40 dBFS sine: SNDR | 44.4 | 44.3 | 44.6 | dB |
+| -60 dBFS sine: gain | -0.09 | -0.13 | -0.05 | dB |
+| -60 dBFS sine: HD2, HD3 | -28.4, -29.9 | -38.6, -25.9 | -63.7, -29.2 | dBc |
+| -60 dBFS sine: worst of HD2 to HD9 | -28.4 | -25.9 | -29.2 | dBc |
+| -60 dBFS sine: largest in-band spur | -28.4 | -25.9 | -29.2 | dBc |
+| -60 dBFS sine: SNDR | 21.6 | 19.2 | 25.3 | dB |
+| -80 dBFS sine: gain | -84.05 | -95.85 | -40.46 | dB |
+| -80 dBFS sine: HD2, HD3 | -7.1, -11.3 | -6.3, -11.4 | -23.1, -15.4 | dBc |
+| -80 dBFS sine: worst of HD2 to HD9 | -7.1 | -6.3 | -15.4 | dBc |
+| -80 dBFS sine: largest in-band spur | 3.5 | 2.6 | -0.2 | dBc |
+| -80 dBFS sine: SNDR | -18.3 | -18.7 | -11.7 | dB |
+
+Small inputs do not behave as a linear converter. At -40 dBFS the worst harmonic reaches -52 to -54 dBc, at -60 dBFS -26 to -29 dBc, and a -80 dBFS sine loses 40 to 96 dB of its level. A 1-bit second-order loop correlates its quantization error with a small input. In a copy of the tt parameters, the -80 dBFS sine came back to within 2 dB of its level when either the comparator's regeneration time constant or the DAC's delays were set to zero, and stayed away with the integrators' gain raised a hundredfold or the noise floor removed, so the loop's idle pattern locks against the input through the timing of its bit edges. Dither at the quantizer or a third-order loop is the remedy, and neither is built.
 
 ## Model parameters
 
@@ -182,7 +219,11 @@ The spectrum is the mean of the sine bench's four transistor records at tt (-6 d
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
-SNDR and SQNR against input amplitude are from the model with the parameters that the model bench measured at fast_hot, the corner with the lowest model SNDR, in the CI run named under Electrical characteristics, drawn by `design/plot_sndr.py` (`make sndr-plot`). Its -6 dBFS point (0.451 V) reads 81.4 dB against the model bench's 81.89 dB at 0.45 V, because a slightly different input gives the one record different bits. SNDR peaks at 83.0 dB at -5 dBFS, the SQNR falls from -2 dBFS, and the loop overloads at 0 dBFS.
+SNDR and SQNR against input amplitude are from the model with the parameters that the model bench measured at fast_hot, the corner with the lowest model SNDR, in the CI run named under Electrical characteristics, drawn by `design/plot_sndr.py` (`make sndr-plot`). Its -6 dBFS point (0.451 V) reads 81.4 dB against the model bench's 81.89 dB at 0.45 V, because a slightly different input gives the one record different bits. SNDR peaks at 83.0 dB at -5 dBFS, the SQNR falls from -2 dBFS, and the loop overloads at 0 dBFS. The words' SNDR differs from the bitstream's by 0.3 dB or less at every level, the most at -80 dBFS.
+
+![Spectrum of the decimated words](words_spectrum.png)
+
+The spectrum of the decimated words is the model bench's 1 kHz sine at -6 and -60 dBFS, with the parameters that the model bench measured at tt in the CI run named under Electrical characteristics, through the decimator's reference (1,024 words, Hann window), drawn by `design/plot_words.py` (`make words-plot`). At -60 dBFS the second and third harmonics stand out of the floor, as the figures under Decimated words give.
 
 ![Input noise density](noise_density.png)
 
