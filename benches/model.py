@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from natdsm import decimate, decimator_sim, model, params, sensor  # noqa: E402
+from natdsm import bench, decimate, decimator_sim, model, params, sensor  # noqa: E402
 
 
 def main():
@@ -52,9 +52,9 @@ def main():
     # Read the sensor figures of the words, through the decimator's reference, which the decimator
     # bench holds equal to its RTL word for word
     print("model: sensor figures, noise at zero input", flush=True)
-    report(sensor.noise_run(noisy, folder, decimate.decimate), "sensor_")
+    bench.report(sensor.noise_run(noisy, folder, decimate.decimate), "sensor_")
     print(f"model: sensor figures, {sensor.LINEARITY_LEVELS} DC levels over half of full scale", flush=True)
-    report(sensor.linearity_run(noisy, folder, decimate.decimate), "sensor_")
+    bench.report(sensor.linearity_run(noisy, folder, decimate.decimate), "sensor_")
     for level in sensor.TONE_LEVELS_DBFS:
         print(f"model: sensor figures, {level} dBFS sine", flush=True)
         figures = sensor.tone_run(noisy, folder, decimate.decimate, level)
@@ -62,13 +62,7 @@ def main():
         chosen = {"gain_db": figures["gain_db"], "hd2_dbc": figures["hd2_dbc"], "hd3_dbc": figures["hd3_dbc"],
                   "harmonic_worst_dbc": max(harmonics), "spur_dbc": figures["spur_dbc"],
                   "spur_hz": figures["spur_hz"], "sndr_db": figures["sndr_db"]}
-        report(chosen, f"tone{-level}_")
-
-
-def report(figures, prefix):
-    """Print figures as name = value, each under the prefix"""
-    for name, value in figures.items():
-        print(f"{prefix}{name} = {value:.3f}", flush=True)
+        bench.report(chosen, f"tone{-level}_")
 
 
 if __name__ == "__main__":

@@ -182,12 +182,6 @@ def replay_figures(parameter_files, folder, sampled, entries):
     return figures
 
 
-def report(figures):
-    """Print figures as name = value"""
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     supply, _ = bench.conditions()
@@ -203,7 +197,7 @@ def main():
                             record["v(xdut.x1n)"] - record["v(xdut.x1p)"],
                             record["v(xdut.x2p)"] - record["v(xdut.x2n)"], supply)
     figures, entries = transistor_figures(record, supply, sampled)
-    report(figures)
+    bench.report(figures)
 
     # Run the quiet model through the same windows, since the transistors make no noise in transient
     quiet = model.quiet(os.path.join(folder, params.FILE), folder)
@@ -216,14 +210,14 @@ def main():
         transistor = sum(figures[f"{name}_rms_{mode}_mv"] for mode in ("pos", "neg"))
         modelled[f"{name}_rms_error_pct"] = 100 * abs(
             sum(modelled[f"model_{name}_rms_{mode}_mv"] for mode in ("pos", "neg")) / transistor - 1)
-    report(modelled)
+    bench.report(modelled)
 
     # Replay the transistor bits through the model's loop filter, and through a copy with tau 5% long,
     # which the replay rows must tell apart
     values = params.read_parameters(quiet)
     long_tau = model.variant(quiet, os.path.join(folder, "params_tau_long.txt"), "tau_in_s and tau_dac_s 5% long",
                              tau_in_s=1.05 * values["tau_in_s"], tau_dac_s=1.05 * values["tau_dac_s"])
-    report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, sampled, entries))
+    bench.report(replay_figures({"": quiet, "_tau_long": long_tau}, folder, sampled, entries))
 
 
 if __name__ == "__main__":

@@ -20,10 +20,10 @@ def words_spectrum(parameters, folder, level_dbfs):
     out = os.path.join(folder, f"words_{-level_dbfs}.txt")
     bits = model.sine(parameters, out, amplitude=loop.FULL_SCALE * 10 ** (level_dbfs / 20)).bits
     count = model.RECORD // decimate.RATIO
-    words = decimate.decimate(bits)[-count:] / decimate.FULL_SCALE
-    power = measure.spectrum(words)
+    words = decimate.decimate(bits)
+    power = measure.spectrum(words[-count:] / decimate.FULL_SCALE)
     frequency = np.arange(power.size) * decimate.WORD_RATE_HZ / count
-    return frequency, 10 * np.log10(np.maximum(power, 1e-30)), model.sndr_db_words(decimate.decimate(bits))
+    return frequency, 10 * np.log10(np.maximum(power, 1e-30)), model.sndr_db_words(words)
 
 
 def main():

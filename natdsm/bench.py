@@ -23,6 +23,13 @@ class Tally:
         print(f"{self.label}: {name}: {'ok' if ok else 'FAIL'} ({detail})", flush=True)
 
 
+def report(figures, prefix=""):
+    """Print figures as name = value, floats to three decimals, each name under the prefix"""
+    for name, value in figures.items():
+        text = f"{value:.3f}" if isinstance(value, float) else f"{value}"
+        print(f"{prefix}{name} = {text}", flush=True)
+
+
 def load(name):
     """A bench script in benches/ as a module, for its tests"""
     spec = importlib.util.spec_from_file_location(f"{name}_bench", os.path.join(ROOT, "benches", f"{name}.py"))

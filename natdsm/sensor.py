@@ -4,10 +4,10 @@ import os
 
 import numpy as np
 
-from . import decimate, measure, model, params
+from . import decimate, loop, measure, model, params
 from .measure import MeasurementError
 
-FULL_SCALE_V = 0.9
+FULL_SCALE_V = loop.FULL_SCALE
 FULL_SCALE_CODE = decimate.FULL_SCALE
 DECIMATION = decimate.RATIO
 SETTLE_WORDS = 32
@@ -73,8 +73,7 @@ def tone_figures(words, cycles, amplitude_v, rate_hz):
     band = int(BAND_HZ / rate_hz * levels.size)
     if cycles < 3 or max(HARMONICS) * cycles > band or band >= power.size:
         raise MeasurementError(f"tone bin {cycles} or its harmonics lie outside the {band}-bin band")
-    # Read the tone's squared amplitude from its three bins, as measure.tone_amplitude does
-    tone = float(power[cycles - 1:cycles + 2].sum() / 1.5)
+    tone = measure.tone_amplitude(levels, cycles) ** 2
     figures = {"tone_dbfs": 10 * math.log10(tone / FULL_SCALE_V ** 2),
                "gain_db": 10 * math.log10(tone / amplitude_v ** 2)}
     for order in HARMONICS:
