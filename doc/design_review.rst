@@ -260,8 +260,8 @@ The plan was reviewed twice before and during the first transistor version. Each
    * - F13
      - Small inputs make harmonics (-53 to -57 dBc at -40 dBFS on the model).
      - Moderate
-     - Open. Measure it through the decimation filter, then dither or the third-order loop.
-     - None yet. ``small_input_tones`` in ``signoff/pending``.
+     - Measured through the decimation filter; dither and the third-order loop are open. Through the decimator the model shows -52 to -54 dBc at -40 dBFS, -26 to -29 dBc at -60 dBFS, and a -80 dBFS sine 40 to 96 dB down.
+     - The ``model`` bench's sensor figures at every corner in the CI run named in the README (tables in the datasheet, Decimated words); ``tests/test_sensor.py``. The remedy stays as ``small_input_tones`` in ``signoff/pending``.
    * - F14
      - Under 300 clocks holds for one polarity only; two take 588.
      - Minor
