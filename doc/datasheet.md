@@ -75,7 +75,7 @@ All figures come from the CI run named in the README (`.ci/run` in a clean clone
 | input-referred noise | 20 Hz to 10 kHz, 125 C, .noise estimate | 19.27 | 19.27 | 19.46 | uVrms | extracted |
 | offset, mean ± 3 sigma | untrimmed, 20 mismatch samples a corner | -10.30 | | 11.75 | mV | extracted |
 | power, supply and reference | normal mode, 1.8 V, 27 C | | 238.0 | | uW | extracted |
-| start-up | supply ramp to settled common modes and a toggling bitstream | 2.54 | 2.54 | 2.54 | us | extracted |
+| start-up | VDD, VREF, the bias sink and the input common mode ramped together over 10 us, from VDD at 90% until both output common modes are within 20 mV and the bitstream toggles; a 100 ns supply ramp takes longer | 2.54 | 2.54 | 2.54 | us | extracted |
 | test-mode count, +1/4 full scale | | 159 | 160 | 160 | ones of 256 | extracted |
 | test-mode count, -1/4 full scale | | 96 | 97 | 97 | ones of 256 | extracted |
 | model count less transistor count | either polarity | 0 | 0 | 1 | counts | model and extracted |
